@@ -1,0 +1,432 @@
+# cgm_bias layout, drawn in batch by `make layout`
+
+drc off
+snap internal
+cellname delete cgm_bias
+load cgm_bias -silent
+catch {cellname delete (UNNAMED)}
+box 0 0 0 0
+
+# drawing helpers, all coordinates in um
+
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc m1pad {x y} { rect metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}] }
+
+proc via1 {x y} {
+    rect metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# horizontal and vertical wires, given the centre line
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    rect $layer [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x2+$h}] [expr {$y2+$h}]
+}
+
+# via1 at a terminal, a metal2 jog, then via2 and a metal3 column to a metal2 track
+proc drop {xt yt xc ytrack} {
+    via1 $xt $yt
+    wire metal2 0.32 $xt $yt $xc $yt
+    via2 $xc $yt
+    wire metal3 0.3 $xc $yt $xc $ytrack
+    via2 $xc $ytrack
+}
+
+# MOS row
+# A row of fingers on one diffusion with the body tap strip below it. Fingers
+# are "a" (active, gate on the top bus) or "d" (dummy, gate tied down to the
+# tap). Gaps are "b" (source on the body tap through local interconnect) or
+# "d" (drain, local interconnect and metal1 strip). Returns the gap centres,
+# the gate bus centre and a few heights.
+proc mosrow {type x y w l fingers gaps} {
+    if {$type == "n"} {
+        set diff ndiff; set diffc ndiffc; set tap psubdiff; set tapc psubdiffcont
+    } else {
+        set diff pdiff; set diffc pdiffc; set tap nsubdiff; set tapc nsubdiffcont
+    }
+    set gap 0.36
+    set pitch [expr {$l + $gap}]
+    set count [string length $fingers]
+    set total [expr {$count * $pitch + $gap}]
+    set top [expr {$y + $w}]
+
+    rect $diff $x $y [expr {$x+$total}] $top
+
+    # body tap
+    rect $tap $x [expr {$y-1.35}] [expr {$x+$total}] [expr {$y-0.95}]
+    rect $tapc [expr {$x+0.13}] [expr {$y-1.235}] [expr {$x+$total-0.13}] [expr {$y-1.065}]
+    rect li $x [expr {$y-1.235}] [expr {$x+$total}] [expr {$y-1.065}]
+    rect metal1 [expr {$x+0.06}] [expr {$y-1.295}] [expr {$x+$total-0.06}] [expr {$y-1.005}]
+    rect viali [expr {$x+0.15}] [expr {$y-1.235}] [expr {$x+$total-0.15}] [expr {$y-1.065}]
+
+    # source and drain gaps
+    set centres {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set cx [expr {$x + $k*$pitch + $gap/2.0}]
+        lappend centres $cx
+        rect $diffc [expr {$cx-0.085}] [expr {$y+0.06}] [expr {$cx+0.085}] [expr {$top-0.06}]
+        if {[lindex $gaps $k] == "b"} {
+            rect li [expr {$cx-0.085}] [expr {$y-1.235}] [expr {$cx+0.085}] [expr {$top+0.02}]
+        } else {
+            rect li [expr {$cx-0.085}] [expr {$y-0.02}] [expr {$cx+0.085}] [expr {$top+0.02}]
+            rect metal1 [expr {$cx-0.145}] $y [expr {$cx+0.145}] $top
+            rect viali [expr {$cx-0.085}] [expr {$y+0.06}] [expr {$cx+0.085}] [expr {$top-0.06}]
+        }
+    }
+
+    # gates
+    set first ""
+    for {set i 0} {$i < $count} {incr i} {
+        set gx [expr {$x + $gap + $i*$pitch}]
+        set gc [expr {$gx + $l/2.0}]
+        if {[string index $fingers $i] == "a"} {
+            rect poly $gx [expr {$y-0.13}] [expr {$gx+$l}] [expr {$top+0.15}]
+            if {$first == ""} { set first $gx }
+            set last [expr {$gx + $l}]
+        } else {
+            rect poly $gx [expr {$y-0.7}] [expr {$gx+$l}] [expr {$top+0.13}]
+            if {$l < 0.37} {
+                rect poly [expr {$gc-0.185}] [expr {$y-0.7}] [expr {$gc+0.185}] [expr {$y-0.33}]
+            }
+            rect polycont [expr {$gc-0.085}] [expr {$y-0.6}] [expr {$gc+0.085}] [expr {$y-0.43}]
+            rect li [expr {$gc-0.085}] [expr {$y-1.235}] [expr {$gc+0.085}] [expr {$y-0.35}]
+        }
+    }
+    if {$last - $first < 0.37} {
+        set mid [expr {($first + $last) / 2.0}]
+        set first [expr {$mid - 0.185}]
+        set last [expr {$mid + 0.185}]
+    }
+    rect poly $first [expr {$top+0.15}] $last [expr {$top+0.52}]
+    rect polycont [expr {$first+0.05}] [expr {$top+0.25}] [expr {$last-0.05}] [expr {$top+0.42}]
+    rect li [expr {$first-0.03}] [expr {$top+0.25}] [expr {$last+0.03}] [expr {$top+0.42}]
+    rect metal1 [expr {$first-0.01}] [expr {$top+0.19}] [expr {$last+0.01}] [expr {$top+0.48}]
+    rect viali [expr {$first+0.05}] [expr {$top+0.25}] [expr {$last-0.05}] [expr {$top+0.42}]
+
+    if {$type == "p"} {
+        rect nwell [expr {$x-0.3}] [expr {$y-1.65}] [expr {$x+$total+0.3}] [expr {$top+0.8}]
+    }
+    return [dict create gaps $centres roles $gaps gate [expr {($first+$last)/2.0}] \
+        gatey [expr {$top+0.335}] midy [expr {$y+$w/2.0}] tapy [expr {$y-1.15}] \
+        right [expr {$x+$total}]]
+}
+
+# kit device at a lower-left corner, returns nothing
+proc place {device name x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$device $name {*}$args
+}
+
+# dummy at each end, sources on odd gaps
+proc dummied {active} {
+    set fingers "d[string repeat a $active]d"
+    set gaps {b}
+    for {set k 1} {$k <= $active + 1} {incr k} {
+        lappend gaps [expr {$k % 2 ? "b" : "d"}]
+    }
+    lappend gaps b
+    return [list $fingers $gaps]
+}
+
+proc drains {row} {
+    set found {}
+    foreach cx [dict get $row gaps] role [dict get $row roles] {
+        if {$role == "d"} { lappend found $cx }
+    }
+    return $found
+}
+
+# channel tracks
+set track(EN) 38.0
+set track(ENB) 38.6
+set track(SU) 39.2
+set track(NBIAS) 39.8
+set track(PBIAS) 40.4
+set track(RT) 41.0
+set track(RB) 41.6
+set track(VMID) 42.2
+
+# M1 and M2 in one deep n-well
+
+set rowC 5.0
+set rowB 13.2
+set rowA 21.4
+
+rect dnwell 2.57 2.22 46.59 28.33
+rect nwell 2.17 1.82 46.99 28.73
+rect pwell 3.6 3.25 45.56 27.3
+
+# M1 island, p-well tied to VSS and fenced by n-well from M2's p-well
+rect nwell 16.24 10.4 17.26 19.7
+rect nwell 31.9 10.4 32.92 19.7
+rect nwell 16.24 10.4 32.92 11.5
+rect nwell 16.24 18.6 32.92 19.7
+
+# the fence is its own n-well, so it gets a VDD tap, fed from the PMOS strip
+rect nsubdiff 16.6 10.75 32.56 11.15
+rect nsubdiffcont 16.73 10.865 32.43 11.035
+rect li 16.6 10.865 32.56 11.035
+rect metal1 16.6 10.805 32.56 11.095
+rect viali 16.75 10.865 32.41 11.035
+via1 16.8 10.95
+wire metal2 0.32 16.8 10.95 4.3 10.95
+via2 4.3 10.95
+wire metal3 0.3 4.3 10.95 4.3 29.35
+via2 4.3 29.35
+via1 4.9 29.35
+wire metal2 0.32 4.3 29.35 4.9 29.35
+
+# n-well ring taps on VDD
+rect nsubdiff 2.7 2.3 3.1 28.2
+rect nsubdiff 46.1 2.3 46.5 28.2
+rect nsubdiff 2.7 2.3 46.5 2.7
+rect nsubdiff 2.7 27.8 46.5 28.2
+rect nsubdiffcont 2.815 2.43 2.985 28.07
+rect nsubdiffcont 46.215 2.43 46.385 28.07
+rect nsubdiffcont 2.83 2.415 46.37 2.585
+rect nsubdiffcont 2.83 27.915 46.37 28.085
+rect li 2.815 2.415 2.985 28.085
+rect li 46.215 2.415 46.385 28.085
+rect li 2.815 2.415 46.385 2.585
+rect li 2.815 27.915 46.385 28.085
+rect metal1 2.755 27.855 46.445 28.145
+rect viali 2.9 27.915 46.3 28.085
+
+lassign [dummied 28] fingers gaps
+foreach y [list $rowC $rowA] {
+    set row [mosrow n 4.0 $y 5 1 $fingers $gaps]
+    set mid [dict get $row midy]
+    foreach cx [drains $row] { via1 $cx $mid }
+    wire metal2 0.5 3.5 $mid 45.66 $mid
+    wire metal1 0.29 2.55 [dict get $row gatey] 46.61 [dict get $row gatey]
+    via1 2.8 [dict get $row gatey]
+    via1 46.36 [dict get $row gatey]
+    wire metal1 0.29 1.85 [dict get $row tapy] 47.31 [dict get $row tapy]
+    via1 2.1 [dict get $row tapy]
+    via1 47.06 [dict get $row tapy]
+}
+
+lassign [dummied 4] fingers gaps
+set left [mosrow n 7.38 $rowB 5 1 $fingers $gaps]
+set right [mosrow n 33.26 $rowB 5 1 $fingers $gaps]
+set mid [dict get $left midy]
+foreach row [list $left $right] {
+    foreach cx [drains $row] { via1 $cx $mid }
+}
+wire metal2 0.5 3.5 $mid [lindex [drains $left] end] $mid
+wire metal2 0.5 [lindex [drains $right] 0] $mid 45.66 $mid
+wire metal1 0.29 1.85 [dict get $left tapy] 15.9 [dict get $left tapy]
+via1 2.1 [dict get $left tapy]
+wire metal1 0.29 33.26 [dict get $right tapy] 47.31 [dict get $right tapy]
+via1 47.06 [dict get $right tapy]
+
+# gate bus of row B runs across the M1 island, all of it NBIAS
+set gatey [dict get $left gatey]
+wire metal1 0.29 2.55 $gatey 46.61 $gatey
+via1 2.8 $gatey
+via1 46.36 $gatey
+
+lassign [dummied 8] fingers gaps
+set m1 [mosrow n 17.6 $rowB 5 1 $fingers $gaps]
+foreach cx [drains $m1] { via1 $cx $mid }
+wire metal2 0.5 [lindex [drains $m1] 0] $mid [lindex [drains $m1] end] $mid
+set stub [lindex [dict get $m1 gaps] 5]
+wire metal2 0.32 $stub $mid $stub $gatey
+via1 $stub $gatey
+
+# M1 source and well reach VSS through the capacitor's bottom plate
+set tapy [dict get $m1 tapy]
+via1 18.2 $tapy
+wire metal2 0.32 18.2 $tapy 18.9 $tapy
+via2 18.9 $tapy
+wire metal3 0.4 18.9 $tapy 22.6 $tapy
+
+# trunks beside the array
+wire metal2 0.5 3.5 7.25 3.5 27.55
+wire metal2 0.5 2.8 10.2 2.8 27.55
+wire metal2 0.5 2.1 3.7 2.1 20.4
+wire metal2 0.5 45.66 7.25 45.66 24.15
+wire metal2 0.5 46.36 10.2 46.36 26.9
+wire metal2 0.5 47.06 3.7 47.06 20.4
+via2 2.8 27.35
+via2 3.5 27.35
+wire metal3 0.3 2.8 27.35 2.8 $track(NBIAS)
+via2 2.8 $track(NBIAS)
+wire metal3 0.3 3.5 27.35 3.5 $track(PBIAS)
+via2 3.5 $track(PBIAS)
+
+# PMOS mirror, M3 and M4 as AA BB BB AA between dummies
+
+rect nwell 2.17 28.5 55.0 37.6
+set yp 30.5
+set mirror [mosrow p 4.0 $yp 6 2 "daaaaaaaad" {b b d b d b d b d b b}]
+set gx [dict get $mirror gaps]
+foreach k {2 8} { via1 [lindex $gx $k] 35.0 }
+foreach k {4 6} { via1 [lindex $gx $k] 32.0 }
+wire metal2 0.5 [lindex $gx 2] 35.0 [lindex $gx 8] 35.0
+wire metal2 0.5 [lindex $gx 4] 32.0 [lindex $gx 6] 32.0
+wire metal2 0.32 [lindex $gx 3] 35.0 [lindex $gx 3] [dict get $mirror gatey]
+via1 [lindex $gx 3] [dict get $mirror gatey]
+via2 10.0 35.0
+wire metal3 0.3 10.0 35.0 10.0 $track(PBIAS)
+via2 10.0 $track(PBIAS)
+via2 17.0 32.0
+wire metal3 0.3 17.0 32.0 17.0 $track(NBIAS)
+via2 17.0 $track(NBIAS)
+
+# enable, start-up and divider switches, PMOS side
+proc single {type x y w l drain gate} {
+    global track
+    set row [mosrow $type $x $y $w $l "a" {b d}]
+    set cx [lindex [dict get $row gaps] 1]
+    set gc [dict get $row gate]
+    drop $cx [dict get $row midy] [expr {$cx+0.5}] $track($drain)
+    drop $gc [dict get $row gatey] [expr {$gc-0.6}] $track($gate)
+    return $row
+}
+
+single p 29.0 $yp 0.42 16 SU ENB
+set divider [mosrow p 47.5 $yp 4 0.15 "aa" {b d b}]
+set cx [lindex [dict get $divider gaps] 1]
+drop $cx [dict get $divider midy] [expr {$cx+0.5}] $track(RT)
+drop [dict get $divider gate] [dict get $divider gatey] [expr {[dict get $divider gate]-0.6}] $track(ENB)
+single p 50.5 $yp 1 0.15 PBIAS EN
+set last [single p 53.5 $yp 1 0.15 ENB EN]
+
+# PMOS body strip on VDD, joined to the ring
+rect nsubdiff 4.0 29.15 [dict get $last right] 29.55
+rect nsubdiffcont 4.13 29.265 [expr {[dict get $last right]-0.13}] 29.435
+rect li 4.0 29.265 [dict get $last right] 29.435
+rect metal1 4.06 29.205 [expr {[dict get $last right]-0.06}] 29.495
+rect viali 4.15 29.265 [expr {[dict get $last right]-0.15}] 29.435
+rect metal1 4.5 27.855 5.5 29.495
+rect metal1 40.0 27.855 41.0 29.495
+
+# channel
+foreach net [array names track] {
+    wire metal2 0.3 2.4 $track($net) 70.3 $track($net)
+}
+
+# NMOS switches and start-up
+set yn 44.35
+single n 5.0 $yn 0.5 0.15 ENB EN
+single n 8.0 $yn 1 0.15 NBIAS ENB
+single n 11.0 $yn 0.5 0.15 SU ENB
+single n 14.0 $yn 0.42 1 PBIAS SU
+set startup [mosrow n 17.5 $yn 5 1 "aaaa" {b d b d b}]
+set smid [dict get $startup midy]
+foreach cx [drains $startup] { via1 $cx $smid }
+wire metal2 0.5 [lindex [drains $startup] 0] $smid [lindex [drains $startup] end] $smid
+via2 20.4 $smid
+wire metal3 0.3 20.4 $smid 20.4 $track(SU)
+via2 20.4 $track(SU)
+drop 18.9 [dict get $startup gatey] 18.3 $track(NBIAS)
+single n 25.0 $yn 4 0.15 RB EN
+set last [single n 28.0 $yn 0.5 0.15 VMID ENB]
+
+# NMOS body strip on VSS, joined to the guard ring
+rect psubdiff 5.0 43.0 [dict get $last right] 43.4
+rect psubdiffcont 5.13 43.115 [expr {[dict get $last right]-0.13}] 43.285
+rect li 5.0 43.115 [dict get $last right] 43.285
+rect metal1 0.4 43.055 [expr {[dict get $last right]-0.06}] 43.345
+rect viali 5.15 43.115 [expr {[dict get $last right]-0.15}] 43.285
+
+# VMID column carries on down to the capacitor's top plate
+wire metal3 0.3 29.19 $track(VMID) 29.19 27.9
+via3 29.19 27.9
+wire metal4 0.5 29.19 27.9 29.19 25.6
+
+# resistors
+place sky130_fd_pr__res_xhigh_po_2p85 rb 48.6 2.5 w 2.85 l 6.3 nx 2 guard 0
+place sky130_fd_pr__res_xhigh_po_1p41 rd 56.0 2.5 w 1.41 l 17.5 nx 8 guard 0
+place sky130_fd_pr__cap_mim_m3_1 cm 22.0 4.0 w 22 l 22
+
+# NR to the top of RB1, RBM across the bottom, RB2 to VSS
+wire metal2 0.32 47.06 11.9 49.9 11.9
+via1 49.9 11.9
+rect metal1 50.5 2.8 52.9 4.4
+via1 53.4 11.9
+wire metal2 0.32 53.4 11.9 71.4 11.9
+via1 71.4 11.9
+
+# divider as a meander, VMID after the fourth segment
+set segment {}
+for {set k 0} {$k < 8} {incr k} { lappend segment [expr {56.705 + 1.89*$k}] }
+foreach k {0 2 4 6} { rect metal1 [lindex $segment $k] 2.8 [lindex $segment [expr {$k+1}]] 4.4 }
+foreach k {1 3 5} { rect metal1 [lindex $segment $k] 22.3 [lindex $segment [expr {$k+1}]] 23.9 }
+foreach {x net} [list [lindex $segment 0] RT 63.32 VMID [lindex $segment 7] RB] {
+    via1 $x 22.6
+    wire metal2 0.32 $x 22.6 $x 23.6
+    via2 $x 23.6
+    wire metal3 0.3 $x 23.6 $x $track($net)
+    via2 $x $track($net)
+}
+
+# capacitor bottom plate to the guard ring
+wire metal3 0.6 33.8 4.2 33.8 0.4
+via2 33.8 0.4
+via1 33.2 0.4
+wire metal2 0.32 33.2 0.4 33.8 0.4
+
+# guard ring on VSS
+set gx1 0.2; set gy1 0.2; set gx2 71.6; set gy2 50.8
+foreach {x1 y1 x2 y2} [list $gx1 $gy1 $gx2 [expr {$gy1+0.4}] $gx1 [expr {$gy2-0.4}] $gx2 $gy2 \
+        $gx1 $gy1 [expr {$gx1+0.4}] $gy2 [expr {$gx2-0.4}] $gy1 $gx2 $gy2] {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} [list [expr {$gx1+0.13}] [expr {$gy1+0.115}] [expr {$gx2-0.13}] [expr {$gy1+0.285}] \
+        [expr {$gx1+0.13}] [expr {$gy2-0.285}] [expr {$gx2-0.13}] [expr {$gy2-0.115}] \
+        [expr {$gx1+0.115}] [expr {$gy1+0.13}] [expr {$gx1+0.285}] [expr {$gy2-0.13}] \
+        [expr {$gx2-0.285}] [expr {$gy1+0.13}] [expr {$gx2-0.115}] [expr {$gy2-0.13}]] {
+    rect psubdiffcont $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} [list [expr {$gx1+0.15}] [expr {$gy1+0.115}] [expr {$gx2-0.15}] [expr {$gy1+0.285}] \
+        [expr {$gx1+0.15}] [expr {$gy2-0.285}] [expr {$gx2-0.15}] [expr {$gy2-0.115}] \
+        [expr {$gx1+0.115}] [expr {$gy1+0.15}] [expr {$gx1+0.285}] [expr {$gy2-0.15}] \
+        [expr {$gx2-0.285}] [expr {$gy1+0.15}] [expr {$gx2-0.115}] [expr {$gy2-0.15}]] {
+    rect viali $x1 $y1 $x2 $y2
+}
+
+# ports
+proc pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+pin VDD metal1 20.0 29.205 21.0 29.495
+pin VSS metal1 0.2 20.0 0.6 21.0
+pin EN metal2 60.0 [expr {$track(EN)-0.15}] 61.0 [expr {$track(EN)+0.15}]
+pin NBIAS metal2 60.0 [expr {$track(NBIAS)-0.15}] 61.0 [expr {$track(NBIAS)+0.15}]
+pin PBIAS metal2 60.0 [expr {$track(PBIAS)-0.15}] 61.0 [expr {$track(PBIAS)+0.15}]
+pin VMID metal2 60.0 [expr {$track(VMID)-0.15}] 61.0 [expr {$track(VMID)+0.15}]
+
+select top cell
+writeall force
+save cgm_bias
+gds write cgm_bias
+quit -noprompt

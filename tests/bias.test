@@ -1,0 +1,185 @@
+# bias bench and cgm_bias tests
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require apasizer
+
+set bench [file join $root benches bias.sp]
+set fixture [file join $root tests cases bias_fixture.spice]
+set schematic [file join $root netlist cgm_bias.spice]
+set corners {
+    tt {tt 1.80 27}  ss_cold {ss 1.62 -40}  ss_hot {ss 1.62 125}
+    ff_cold {ff 1.98 -40}  ff_hot {ff 1.98 125}  ff_hot_low {ff 1.62 125}
+    sf_hot_low {sf 1.62 125}  fs_cold_high {fs 1.98 -40}
+}
+
+# fixture header: no kit models, hand-known parameters
+proc fixture_header {vdd overrides} {
+    set params [dict create gm_tail 40u offset 0 slope 1 c_nbias 1p c_vmid 1.6p \
+        r_leak 1e12 started 1 fade_start 1 fade_end 2 fade_to 1]
+    set params [dict merge $params $overrides]
+    set lines [list ".temp 27" ".param vdd=$vdd"]
+    dict for {name value} $params {
+        lappend lines ".param $name=$value"
+    }
+    return [join $lines \n]
+}
+
+proc fixture_run {name vdd {overrides {}}} {
+    global bench fixture
+    set deck [apasizer::ngspice::assemble [fixture_header $vdd $overrides] [list $fixture] $bench]
+    return [apasizer::ngspice::run test_bias_$name $deck \
+        {ibias_ua ibias_spread_pct idd_ua idd_off_ua t_vmid_ns vmid_ratio t_bias_us}]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+proc figure {figures name {index 0}} {
+    return [lindex [dict get $figures $name] $index]
+}
+
+# fixture at 1.8 V: I = gm (offset + slope VDD)/2, tau = 50 kOhm C
+test bias-fixture-nominal {figures of the hand-known fixture at 1.8 V} -body {
+    set f [fixture_run nominal 1.8]
+    list [near [figure $f ibias_ua] 36.0 0.005] \
+        [near [figure $f ibias_spread_pct] 20.0 0.005] \
+        [near [figure $f idd_ua] 9.0 0.005] \
+        [near [figure $f t_bias_us 0] [expr {0.05 * log(10)}] 0.02] \
+        [expr {[figure $f t_bias_us 1] == 0}] \
+        [near [figure $f t_vmid_ns] 80.0 0.02] \
+        [near [figure $f vmid_ratio] 0.5 0.005] \
+        [expr {abs([figure $f idd_off_ua]) < 1e-3}]
+} -result {1 1 1 1 1 1 1 1}
+
+# spread refers to the corner's own VDD, for a current rising and falling with VDD
+test bias-fixture-spread-rising-low {rising current, spread over I(1.62 V)} -body {
+    set f [fixture_run rising_low 1.62]
+    list [near [figure $f ibias_ua] 32.4 0.005] [near [figure $f ibias_spread_pct] [expr {180.0 / 8.1}] 0.005]
+} -result {1 1}
+
+test bias-fixture-spread-falling-low {falling current, spread over I(1.62 V)} -body {
+    set f [fixture_run falling_low 1.62 {offset 3.6 slope -1}]
+    list [near [figure $f ibias_ua] 39.6 0.005] [near [figure $f ibias_spread_pct] [expr {180.0 / 9.9}] 0.005]
+} -result {1 1}
+
+test bias-fixture-spread-falling-high {falling current, spread over I(1.98 V)} -body {
+    set f [fixture_run falling_high 1.98 {offset 3.6 slope -1}]
+    list [near [figure $f ibias_ua] 32.4 0.005] [near [figure $f ibias_spread_pct] [expr {180.0 / 8.1}] 0.005]
+} -result {1 1}
+
+# just past each of our rows
+test bias-fixture-settle-past {t_bias just over 1 us} -body {
+    set c [expr {1.02e-6 / (log(10) * 50e3)}]
+    set f [fixture_run settle_past 1.8 [list c_nbias $c]]
+    list [near [figure $f t_bias_us 0] 1.02 0.01] [expr {[figure $f t_bias_us 0] > 1.0}]
+} -result {1 1}
+
+test bias-fixture-vmid-past {VMID time constant just over 100 ns} -body {
+    set f [fixture_run vmid_past 1.8 {c_vmid 2.04p}]
+    list [near [figure $f t_vmid_ns] 102.0 0.01] [expr {[figure $f t_vmid_ns] > 100.0}]
+} -result {1 1}
+
+test bias-fixture-current-past {tail current just outside 20 to 80 uA} -body {
+    set low [fixture_run current_low 1.8 {gm_tail 22u}]
+    set high [fixture_run current_high 1.8 {gm_tail 89.8u}]
+    list [near [figure $low ibias_ua] 19.8 0.005] [near [figure $high ibias_ua] 80.82 0.005]
+} -result {1 1}
+
+test bias-fixture-off-past {supply current with EN low just over 2 uA} -body {
+    set f [fixture_run off_past 1.8 [list r_leak [expr {1.8 / 2.1e-6}]]]
+    near [figure $f idd_off_ua] 2.1 0.005
+} -result 1
+
+test bias-fixture-supply-past {supply current just over 52 uA} -body {
+    set f [fixture_run supply_past 1.8 [list r_leak [expr {1.8 / 43.5e-6}]]]
+    near [figure $f idd_ua] 52.5 0.005
+} -result 1
+
+# a cell that never starts voids the run; one that starts and dies reads as the whole run
+test bias-fixture-dead {no current at all voids the run} -body {
+    fixture_run dead 1.8 {started 0}
+} -returnCodes error -match glob -result {run test_bias_dead: Error: *}
+
+test bias-fixture-dying {current that starts and decays} -body {
+    set f [fixture_run dying 1.8 {fade_start 2u fade_end 3u fade_to 0}]
+    list [expr {[figure $f t_bias_us 0] > 6.9}] [expr {[figure $f t_bias_us 1] >= 10}]
+} -result {1 1}
+
+# missing and garbled input
+test bias-missing-netlist {a missing netlist stops the run} -body {
+    apasizer::ngspice::assemble [fixture_header 1.8 {}] [list [file join $root tests cases no_such.spice]] $bench
+} -returnCodes error -match glob -result {missing file *no_such.spice}
+
+test bias-missing-figure {a figure the run did not print is an error} -body {
+    set deck [apasizer::ngspice::assemble [fixture_header 1.8 {}] [list $fixture] $bench]
+    apasizer::ngspice::run test_bias_missing $deck {ibias_ua no_such_figure}
+} -returnCodes error -match glob -result {*no value for no_such_figure*}
+
+test bias-garbled-line {a figure line that is not a number is an error} -body {
+    apasizer::ngspice::parse "ibias_ua = 39.7\nt_bias_us = 0.1.2\n"
+} -returnCodes error -match glob -result {unparsed line: t_bias_us = 0.1.2}
+
+test bias-nan-line {a figure that is not finite is an error} -body {
+    apasizer::ngspice::parse "t_bias_us = nan\n"
+} -returnCodes error -match glob -result {unparsed line: *}
+
+test bias-ngspice-error {an ngspice error voids the run} -body {
+    apasizer::ngspice::run test_bias_error "* broken\nR1 a 0 1k\n.control\nlet x = nosuch(1)\nprint x\n.endc\n.end" {x}
+} -returnCodes error -match glob -result {run test_bias_error: *}
+
+test bias-wrong-kit {a kit that is not installed is named} -body {
+    set saved $::env(PDK)
+    set ::env(PDK) nokit
+    set status [catch {apasizer::ngspice::corner_header tt 1.8 27} message]
+    set ::env(PDK) $saved
+    list $status $message
+} -match glob -result {1 {kit nokit: *}} -setup {
+    if {![info exists ::env(PDK)]} {set ::env(PDK) sky130A}
+}
+
+# schematic at tt against the weak-inversion hand value I = 4 n UT ln K / Rb
+proc hand_tail_current {temp} {
+    set n 1.44
+    set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set rb [expr {2 * 2000.0 * 6.3 / 2.85 * (1 - 2.47e-3 * ($temp - 25))}]
+    return [expr {4 * $n * $ut * log(8) / $rb * 1e6}]
+}
+
+test bias-hand-tt {ibias at tt within 25% of the hand value} -body {
+    lassign [dict get $corners tt] process vdd temp
+    set deck [apasizer::ngspice::assemble [apasizer::ngspice::corner_header $process $vdd $temp] \
+        [list $schematic] $bench]
+    set f [apasizer::ngspice::run test_bias_hand_tt $deck {ibias_ua}]
+    set ratio [expr {[figure $f ibias_ua] / [hand_tail_current $temp]}]
+    expr {$ratio > 0.75 && $ratio < 1.25}
+} -result 1
+
+test bias-hand-formula {hand value at 27 C, worked out once on paper} -body {
+    format %.1f [hand_tail_current 27]
+} -result 35.2
+
+# without its start-up device the cell must stay off somewhere
+test bias-no-startup {removing XMS3 leaves zero current in some corner} -body {
+    set copy [file join $root build runs test_bias_no_startup_copy]
+    file delete -force $copy
+    file mkdir [file join $copy netlist]
+    file copy $schematic [file join $copy netlist cgm_bias.spice]
+    exec patch -p1 -d $copy -i [file join $root tests faults no_startup.patch]
+    set dead {}
+    dict for {name corner} $corners {
+        lassign $corner process vdd temp
+        set deck [apasizer::ngspice::assemble [apasizer::ngspice::corner_header $process $vdd $temp] \
+            [list [file join $copy netlist cgm_bias.spice]] $bench]
+        set f [apasizer::ngspice::run test_bias_no_startup_$name $deck {t_bias_us}]
+        if {[figure $f t_bias_us 0] > 6.9 || [figure $f t_bias_us 1] >= 10} {
+            lappend dead $name
+        }
+    }
+    expr {[llength $dead] > 0}
+} -result 1
+
+cleanupTests
