@@ -1,4 +1,5 @@
 package ifneeded apasizer 0.1 [list apply {{dir} {
     source [file join $dir ngspice.tcl]
+    source [file join $dir headroom.tcl]
     package provide apasizer 0.1
 }} $dir]
