@@ -1,6 +1,7 @@
 # cgm_bias layout, drawn in batch by `make layout`
 
 drc off
+units microns
 snap internal
 cellname delete cgm_bias
 load cgm_bias -silent
@@ -38,7 +39,7 @@ proc via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-# horizontal and vertical wires, given the centre line
+# straight wire along a centre line
 proc wire {layer width x1 y1 x2 y2} {
     set h [expr {$width / 2.0}]
     if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
@@ -46,7 +47,7 @@ proc wire {layer width x1 y1 x2 y2} {
     rect $layer [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x2+$h}] [expr {$y2+$h}]
 }
 
-# via1 at a terminal, a metal2 jog, then via2 and a metal3 column to a metal2 track
+# terminal to a channel track on metal3
 proc drop {xt yt xc ytrack} {
     via1 $xt $yt
     wire metal2 0.32 $xt $yt $xc $yt
@@ -56,11 +57,9 @@ proc drop {xt yt xc ytrack} {
 }
 
 # MOS row
-# A row of fingers on one diffusion with the body tap strip below it. Fingers
-# are "a" (active, gate on the top bus) or "d" (dummy, gate tied down to the
-# tap). Gaps are "b" (source on the body tap through local interconnect) or
-# "d" (drain, local interconnect and metal1 strip). Returns the gap centres,
-# the gate bus centre and a few heights.
+# Fingers are "a" (gate on the top bus) or "d" (dummy, gate tied to the tap
+# below). Gaps are "b" (source, tied to the tap in local interconnect) or "d"
+# (drain, with a metal1 strip). Every source here is on its body net.
 proc mosrow {type x y w l fingers gaps} {
     if {$type == "n"} {
         set diff ndiff; set diffc ndiffc; set tap psubdiff; set tapc psubdiffcont
@@ -134,7 +133,7 @@ proc mosrow {type x y w l fingers gaps} {
         right [expr {$x+$total}]]
 }
 
-# kit device at a lower-left corner, returns nothing
+# kit device with its lower-left corner at x y
 proc place {device name x y args} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::$device $name {*}$args
@@ -185,7 +184,8 @@ rect nwell 31.9 10.4 32.92 19.7
 rect nwell 16.24 10.4 32.92 11.5
 rect nwell 16.24 18.6 32.92 19.7
 
-# the fence is its own n-well, so it gets a VDD tap, fed from the PMOS strip
+# The fence is a separate n-well and needs its own VDD tap. It is fed on
+# metal3 from the PMOS body strip, because the trunks block metal2.
 rect nsubdiff 16.6 10.75 32.56 11.15
 rect nsubdiffcont 16.73 10.865 32.43 11.035
 rect li 16.6 10.865 32.56 11.035
