@@ -60,4 +60,25 @@ test headroom-against-nodes {M2 VDS and M3 VDSAT at ss, -40 C, 1.62 V} -body {
     list $vds_match [expr {$ratio > 0.75 && $ratio < 1.25}]
 } -result {1 1}
 
+# every device of cgm_bias that works in saturation keeps 50 mV at ss, -40 C, 1.62 V
+test headroom-cgm-ss-cold {cgm_bias saturation margins at ss, -40 C, 1.62 V} -body {
+    set paths [dict create \
+        M1 m.xdut.xm1.msky130_fd_pr__nfet_01v8 M2 m.xdut.xm2.msky130_fd_pr__nfet_01v8 \
+        M3 m.xdut.xm3.msky130_fd_pr__pfet_01v8 M4 m.xdut.xm4.msky130_fd_pr__pfet_01v8 \
+        MS1 m.xdut.xms1.msky130_fd_pr__pfet_01v8 TAIL m.xtail.msky130_fd_pr__nfet_01v8]
+    set bench [file join $root build runs test_headroom_cgm_bench.sp]
+    set channel [open $bench w]
+    puts $channel [join [list "* headroom test" \
+        "XDUT VDD VSS VDD NBIAS PBIAS VMID cgm_bias" \
+        "XTAIL DT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=32" "VDT DT VSS 0.5" \
+        "VSS VSS 0 0" "VDD VDD 0 {vdd}" ".control" "op" [apasizer::headroom::probe_lines $paths] \
+        ".endc" ".end"] \n]
+    close $channel
+    set deck [apasizer::ngspice::assemble [apasizer::ngspice::corner_header ss 1.62 -40] \
+        [list [file join $root netlist cgm_bias.spice]] $bench]
+    set margins [apasizer::headroom::margins [apasizer::ngspice::run test_headroom_cgm $deck {}] \
+        [dict keys $paths]]
+    apasizer::headroom::short $margins 0.05
+} -result {}
+
 cleanupTests
