@@ -56,6 +56,15 @@ proc drop {xt yt xc ytrack} {
     via2 $xc $ytrack
 }
 
+# tap strip 0.4 um high from x1 to x2, with its metal1 starting at m1start
+proc bodystrip {tap contact x1 x2 y m1start} {
+    rect $tap $x1 $y $x2 [expr {$y+0.4}]
+    rect $contact [expr {$x1+0.13}] [expr {$y+0.115}] [expr {$x2-0.13}] [expr {$y+0.285}]
+    rect li $x1 [expr {$y+0.115}] $x2 [expr {$y+0.285}]
+    rect metal1 $m1start [expr {$y+0.055}] [expr {$x2-0.06}] [expr {$y+0.345}]
+    rect viali [expr {$x1+0.15}] [expr {$y+0.115}] [expr {$x2-0.15}] [expr {$y+0.285}]
+}
+
 # MOS row
 # Fingers are "a" (gate on the top bus) or "d" (dummy, gate tied to the tap
 # below). Gaps are "b" (source, tied to the tap in local interconnect) or "d"
@@ -317,11 +326,7 @@ single p 50.5 $yp 1 0.15 PBIAS EN
 set last [single p 53.5 $yp 1 0.15 ENB EN]
 
 # PMOS body strip on VDD, joined to the ring
-rect nsubdiff 4.0 29.15 [dict get $last right] 29.55
-rect nsubdiffcont 4.13 29.265 [expr {[dict get $last right]-0.13}] 29.435
-rect li 4.0 29.265 [dict get $last right] 29.435
-rect metal1 4.06 29.205 [expr {[dict get $last right]-0.06}] 29.495
-rect viali 4.15 29.265 [expr {[dict get $last right]-0.15}] 29.435
+bodystrip nsubdiff nsubdiffcont 4.0 [dict get $last right] 29.15 4.06
 rect metal1 4.5 27.855 5.5 29.495
 rect metal1 40.0 27.855 41.0 29.495
 
@@ -348,11 +353,7 @@ single n 25.0 $yn 4 0.15 RB EN
 set last [single n 28.0 $yn 0.5 0.15 VMID ENB]
 
 # NMOS body strip on VSS, joined to the guard ring
-rect psubdiff 5.0 43.0 [dict get $last right] 43.4
-rect psubdiffcont 5.13 43.115 [expr {[dict get $last right]-0.13}] 43.285
-rect li 5.0 43.115 [dict get $last right] 43.285
-rect metal1 0.4 43.055 [expr {[dict get $last right]-0.06}] 43.345
-rect viali 5.15 43.115 [expr {[dict get $last right]-0.15}] 43.285
+bodystrip psubdiff psubdiffcont 5.0 [dict get $last right] 43.0 0.4
 
 # VMID column carries on down to the capacitor's top plate
 wire metal3 0.3 29.19 $track(VMID) 29.19 27.9
