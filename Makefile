@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all layout test signoff clean

@@ -6,7 +6,7 @@ cd "$(dirname "$0")/.."
 folder=build/runs/ota_headroom
 mkdir -p "$folder"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
-library="${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/combined/sky130.lib.spice"
+library="${PDK_ROOT:?PDK_ROOT is not set}/${PDK:-sky130A}/libs.tech/combined/sky130.lib.spice"
 
 # process vdd temp tail_ua buffer_ua
 while read -r process vdd temp tail buffer; do

@@ -141,6 +141,14 @@ test bias-wrong-kit {a kit that is not installed is named} -body {
     if {![info exists ::env(PDK)]} {set ::env(PDK) sky130A}
 }
 
+test bias-no-pdk-root {no PDK_ROOT is an error, not a default} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set status [catch {apasizer::ngspice::corner_header tt 1.8 27} message]
+    set ::env(PDK_ROOT) $saved
+    list $status $message
+} -result {1 {PDK_ROOT is not set, so no kit can be found}}
+
 # schematic at tt against the weak-inversion hand value I = 4 n UT ln K / Rb
 proc hand_tail_current {temp} {
     set n 1.44

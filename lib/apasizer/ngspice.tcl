@@ -5,11 +5,10 @@ namespace eval ::apasizer::ngspice {
 }
 
 proc ::apasizer::ngspice::kit_library {} {
-    if {[info exists ::env(PDK_ROOT)]} {
-        set pdk_root $::env(PDK_ROOT)
-    } else {
-        set pdk_root /opt/pdk
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so no kit can be found"
     }
+    set pdk_root $::env(PDK_ROOT)
     set pdk sky130A
     if {[info exists ::env(PDK)]} {
         set pdk $::env(PDK)
