@@ -36,7 +36,8 @@ diodes did not start the cell there.
 The mid-rail reference is eight res_xhigh_po segments (1.41 um wide, 17.5 um long) between a PMOS
 switch at the top and an NMOS switch at the bottom, with VMID in the middle and a 22 x 22 um
 cap_mim_m3_1 from VMID to VSS. Each half is about 100 kOhm, so the divider draws about 9 uA and the
-time constant is about 50 kOhm x 0.98 pF = 49 ns at 27 C.
+time constant is about 50 kOhm x 0.98 pF = 49 ns at 27 C. The bias bench reads 55 to 56 ns from EN to 63.2% of
+the final VMID on the extracted layout, which adds the switches and the wiring capacitance.
 
 EN low drives ENB high through the inverter MEP/MEN. PBIAS is pulled to VDD (MPD), NBIAS to VSS
 (MND), SU to VSS (MS4), MS1 turns off, both divider switches open and MVD pulls VMID to VSS.
