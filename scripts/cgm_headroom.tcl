@@ -38,28 +38,15 @@ foreach {device model role} $table {
     }
 }
 
-lassign $corner process vdd temp
-set bench [join [list \
-    "* cgm_bias operating point" \
-    "XDUT VDD VSS VDD NBIAS PBIAS VMID cgm_bias" \
-    "XTAIL DT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=32" \
-    "VDT DT VSS 0.5" \
-    "VSS VSS 0 0" \
-    "VDD VDD 0 {vdd}" \
-    ".control" \
-    "op" \
-    [apasizer::headroom::probe_lines $paths] \
-    ".endc" \
-    ".end"] \n]
-set bench_file [file join $root build runs cgm_headroom_bench.sp]
-file mkdir [file dirname $bench_file]
-set channel [open $bench_file w]
-puts $channel $bench
-close $channel
-
-set deck [apasizer::ngspice::assemble [apasizer::ngspice::corner_header $process $vdd $temp] \
-    [list [file join $root netlist cgm_bias.spice]] $bench_file]
-set figures [apasizer::ngspice::run cgm_headroom $deck {}]
+set instances {
+    "XDUT VDD VSS VDD NBIAS PBIAS VMID cgm_bias"
+    "XTAIL DT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=32"
+    "VDT DT VSS 0.5"
+    "VSS VSS 0 0"
+    "VDD VDD 0 {vdd}"
+}
+set figures [apasizer::headroom::operating_point cgm_headroom $corner \
+    [file join $root netlist cgm_bias.spice] $instances $paths]
 set margins [apasizer::headroom::margins $figures [dict keys $paths]]
 
 proc value {figures name} {

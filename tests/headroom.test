@@ -40,20 +40,15 @@ test headroom-empty {no devices is an error, not a pass} -body {
     apasizer::headroom::worst {}
 } -returnCodes error -result {no devices to judge}
 
+set schematic [file join $root netlist cgm_bias.spice]
+set ss_cold {ss 1.62 -40}
+
 # second method: VDS from node voltages, and VDSAT of a strong-inversion device from VGS - VTH
 test headroom-against-nodes {M2 VDS and M3 VDSAT at ss, -40 C, 1.62 V} -body {
     set paths [dict create M2 m.xdut.xm2.msky130_fd_pr__nfet_01v8 M3 m.xdut.xm3.msky130_fd_pr__pfet_01v8]
-    set bench [file join $root build runs test_headroom_bench.sp]
-    file mkdir [file dirname $bench]
-    set channel [open $bench w]
-    puts $channel [join [list "* headroom test" \
-        "XDUT VDD VSS VDD NBIAS PBIAS VMID cgm_bias" "VSS VSS 0 0" "VDD VDD 0 {vdd}" \
-        ".control" "op" [apasizer::headroom::probe_lines $paths] \
-        "let node_vds_m2 = v(pbias) - v(xdut.nr)" "print node_vds_m2" ".endc" ".end"] \n]
-    close $channel
-    set deck [apasizer::ngspice::assemble [apasizer::ngspice::corner_header ss 1.62 -40] \
-        [list [file join $root netlist cgm_bias.spice]] $bench]
-    set f [apasizer::ngspice::run test_headroom $deck {vds_m2 node_vds_m2 vdsat_m3 vgs_m3 vth_m3}]
+    set f [apasizer::headroom::operating_point test_headroom $ss_cold $schematic \
+        {"XDUT VDD VSS VDD NBIAS PBIAS VMID cgm_bias" "VSS VSS 0 0" "VDD VDD 0 {vdd}"} $paths \
+        {"let node_vds_m2 = v(pbias) - v(xdut.nr)" "print node_vds_m2"}]
     set vds_match [expr {abs([lindex [dict get $f vds_m2] 0] - [lindex [dict get $f node_vds_m2] 0]) < 1e-3}]
     set overdrive [expr {abs([lindex [dict get $f vgs_m3] 0]) - abs([lindex [dict get $f vth_m3] 0])}]
     set ratio [expr {abs([lindex [dict get $f vdsat_m3] 0]) / $overdrive}]
@@ -66,19 +61,11 @@ test headroom-cgm-ss-cold {cgm_bias saturation margins at ss, -40 C, 1.62 V} -bo
         M1 m.xdut.xm1.msky130_fd_pr__nfet_01v8 M2 m.xdut.xm2.msky130_fd_pr__nfet_01v8 \
         M3 m.xdut.xm3.msky130_fd_pr__pfet_01v8 M4 m.xdut.xm4.msky130_fd_pr__pfet_01v8 \
         MS1 m.xdut.xms1.msky130_fd_pr__pfet_01v8 TAIL m.xtail.msky130_fd_pr__nfet_01v8]
-    set bench [file join $root build runs test_headroom_cgm_bench.sp]
-    set channel [open $bench w]
-    puts $channel [join [list "* headroom test" \
-        "XDUT VDD VSS VDD NBIAS PBIAS VMID cgm_bias" \
-        "XTAIL DT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=32" "VDT DT VSS 0.5" \
-        "VSS VSS 0 0" "VDD VDD 0 {vdd}" ".control" "op" [apasizer::headroom::probe_lines $paths] \
-        ".endc" ".end"] \n]
-    close $channel
-    set deck [apasizer::ngspice::assemble [apasizer::ngspice::corner_header ss 1.62 -40] \
-        [list [file join $root netlist cgm_bias.spice]] $bench]
-    set margins [apasizer::headroom::margins [apasizer::ngspice::run test_headroom_cgm $deck {}] \
-        [dict keys $paths]]
-    apasizer::headroom::short $margins 0.05
+    set f [apasizer::headroom::operating_point test_headroom_cgm $ss_cold $schematic {
+        "XDUT VDD VSS VDD NBIAS PBIAS VMID cgm_bias"
+        "XTAIL DT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=32"
+        "VDT DT VSS 0.5" "VSS VSS 0 0" "VDD VDD 0 {vdd}"} $paths]
+    apasizer::headroom::short [apasizer::headroom::margins $f [dict keys $paths]] 0.05
 } -result {}
 
 cleanupTests

@@ -20,9 +20,7 @@ set missed 0
 set failures {}
 
 foreach file [lsort [glob -nocomplain -directory $here *.test]] {
-    set status [catch {
-        exec -ignorestderr [info nameofexecutable] $file -verbose pe 2>@1
-    } output]
+    catch {exec -ignorestderr [info nameofexecutable] $file -verbose pe 2>@1} output
     puts $output
     set names_failed {}
     foreach line [split $output \n] {

@@ -16,10 +16,26 @@ proc ::apasizer::headroom::probe_lines {devices} {
     return [join $lines \n]
 }
 
+# Operating point of a netlist under the given instance lines, with the probes of each device and
+# any extra control lines; returns the figures of apasizer::ngspice::run
+proc ::apasizer::headroom::operating_point {name corner netlist instances devices {extra {}}} {
+    lassign $corner process vdd temp
+    set bench [file join $::apasizer::ngspice::root build runs ${name}_bench.sp]
+    file mkdir [file dirname $bench]
+    set channel [open $bench w]
+    puts $channel [join [list "* $name operating point" {*}$instances ".control" "op" \
+        [probe_lines $devices] {*}$extra ".endc" ".end"] \n]
+    close $channel
+    set deck [::apasizer::ngspice::assemble [::apasizer::ngspice::corner_header $process $vdd $temp] \
+        [list $netlist] $bench]
+    return [::apasizer::ngspice::run $name $deck {}]
+}
+
 # Margin |vds| - |vdsat| of each device, from figures as apasizer::ngspice::parse gives them
 proc ::apasizer::headroom::margins {figures devices} {
     set result [dict create]
     foreach device $devices {
+        set pair {}
         foreach quantity {vds vdsat} {
             set name [string tolower ${quantity}_$device]
             if {![dict exists $figures $name]} {
@@ -29,9 +45,9 @@ proc ::apasizer::headroom::margins {figures devices} {
             if {[llength $values] != 1 || ![string is double -strict [lindex $values 0]]} {
                 error "garbled value for $name: $values"
             }
+            lappend pair [lindex $values 0]
         }
-        set vds [lindex [dict get $figures [string tolower vds_$device]] 0]
-        set vdsat [lindex [dict get $figures [string tolower vdsat_$device]] 0]
+        lassign $pair vds vdsat
         dict set result $device [expr {abs($vds) - abs($vdsat)}]
     }
     return $result

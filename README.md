@@ -42,7 +42,7 @@ every package the specification names is served, so none is replaced.
 | netlist/ | schematics (hand-written SPICE) |
 | layout/ | Magic Tcl scripts that draw the layouts |
 | benches/ | testbenches that signoff runs |
-| lib/apasizer/ | the Tcl package: ngspice runs and the headroom report |
+| lib/apasizer/ | the Tcl package: ngspice runs, the headroom check and generated doc sections |
 | scripts/ | generators of committed reports |
 | studies/ | short studies cited in the design review |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
