@@ -1,4 +1,5 @@
-# Runs every tests/*.test in its own tclsh and ends with "N passed, N failed".
+# Runs every tests/*.test in its own tclsh, then the pytest cross-checks in tests/python, and ends
+# with "N passed, N failed".
 # A failing test named in tests/misses.txt is a listed miss and does not fail the run.
 
 set here [file dirname [file normalize [info script]]]
@@ -45,6 +46,40 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
         incr failed
         lappend failures [file tail $file]
     }
+}
+
+# Python cross-checks; pytest exits 0 or 1 when it ran, anything else means it could not
+set status [catch {
+    exec -ignorestderr python3 -m pytest -p no:cacheprovider -v --tb=short \
+        [file join $here python] 2>@1
+} output options]
+regsub {\n?child process exited abnormally$} $output {} output
+puts $output
+set exit_code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+set names_failed {}
+set counted 0
+foreach line [split $output \n] {
+    if {[regexp {^\S*?([^/\s]+::\S+) (PASSED|FAILED|ERROR)} $line -> name result]} {
+        incr counted
+        if {$result eq "PASSED"} {
+            incr passed
+        } else {
+            lappend names_failed $name
+        }
+    }
+}
+foreach name [lsort -unique $names_failed] {
+    if {$name in $listed} {
+        incr missed
+        puts "listed miss: $name"
+    } else {
+        incr failed
+        lappend failures $name
+    }
+}
+if {$exit_code ni {0 1} || $counted == 0 || ($exit_code == 1) != ($names_failed ne "")} {
+    incr failed
+    lappend failures "pytest (exit $exit_code)"
 }
 
 if {$failures ne ""} {
