@@ -44,7 +44,7 @@ open finding has a row in signoff/pending.
      - The running oscillator settles at gm*, not at the bias gm, so a design aimed at 9.6 MHz by equation (4) would run near 8.85 MHz.
      - serious
      - The equation core predicts the running frequency at gm* and the sizing aims at it.
-     - open
+     - covered for the equation core by test_ideal_transient.py::test_running_frequency (the ideal tanh transient at the paper's values runs at 11.695 MHz, within 1% of the predicted 11.761 MHz) and equation.test's equation-running-paper. The sizing's closing transient (2%) comes with the sizing and stands in its pending row.
    * - DR7
      - A step window that starts 3 us after the step reads a node with a few microseconds of time constant half settled.
      - moderate

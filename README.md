@@ -4,8 +4,9 @@ apasizer is a Tcl sizing tool that turns a target frequency into a laid-out, sig
 oscillator on SKY130. The first block is the single-VDIBA voltage-mode oscillator of "VDIBA-Based
 Fractional-Order Oscillator Design" (Section II.B), biased by a constant-gm cell and run from one 1.8 V
 supply. Today the repository holds the bias cell `cgm_bias` (schematic, layout script, bias testbench
-and its report in doc/cgm_bias.md). The oscillator itself, the sizing tool and the later blocks are not
-built yet, and signoff/pending lists each of them.
+and its report in doc/cgm_bias.md) and the tool's equation core, which gives the oscillator's start-up
+boundary and running frequency (doc/equations.md). The oscillator itself, the rest of the sizing tool
+and the later blocks are not built yet, and signoff/pending lists each of them.
 
 ## Set-up and use
 
@@ -14,8 +15,12 @@ On a fresh machine with the tools below, two commands do everything:
     make         # builds the layout of cgm_bias into build/layout/
     make test    # runs the tests, ending with a line "N passed, N failed"
 
+The equation core runs on its own, for example at the paper's values:
+
+    bin/apasizer equation --c1 4.7p --c2 4.7p --r1 4.3k --r2 56k --gm 598u
+
 `make signoff` runs the sign-off, `signoff run signoff/vdiba_osc.toml`. CI runs all three through
-`.ci/run`, which also installs tcllib, patch and pytest.
+`.ci/run`, which also installs tcllib, patch, pytest, sympy and numpy.
 
 ## Tools
 
@@ -32,8 +37,9 @@ On a fresh machine with the tools below, two commands do everything:
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason.
 
-Python with sympy, numpy and pytest is used only for cross-checks. CI installs pytest from PyPI, and
-every package the specification names is served, so none is replaced.
+Python with sympy, numpy and pytest is used only for cross-checks, which `make test` runs after the
+tcltest files. CI installs the three from PyPI, and every package the specification names is served,
+so none is replaced.
 
 ## Layout of the repository
 
@@ -42,9 +48,10 @@ every package the specification names is served, so none is replaced.
 | netlist/ | schematics (hand-written SPICE) |
 | layout/ | Magic Tcl scripts that draw the layouts |
 | benches/ | testbenches that signoff runs |
-| lib/apasizer/ | the Tcl package: ngspice runs, the headroom check and generated doc sections |
+| bin/apasizer | the command-line front end |
+| lib/apasizer/ | the Tcl package: the equation core, ngspice runs, the headroom check and generated doc sections |
 | scripts/ | generators of committed reports |
 | studies/ | short studies cited in the design review |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
-| tests/ | tcltest files, test inputs in tests/cases/ and deliberate test bugs in tests/faults/ |
+| tests/ | tcltest files, pytest cross-checks in tests/python/, test inputs in tests/cases/ and deliberate test bugs in tests/faults/ |
 | doc/ | design notes and the review table |
