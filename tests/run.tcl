@@ -20,6 +20,20 @@ set failed 0
 set missed 0
 set failures {}
 
+# failed tests, as listed misses or as failures
+proc tally {names} {
+    global listed missed failed failures
+    foreach name [lsort -unique $names] {
+        if {$name in $listed} {
+            incr missed
+            puts "listed miss: $name"
+        } else {
+            incr failed
+            lappend failures $name
+        }
+    }
+}
+
 foreach file [lsort [glob -nocomplain -directory $here *.test]] {
     catch {exec -ignorestderr [info nameofexecutable] $file -verbose pe 2>@1} output
     puts $output
@@ -31,15 +45,7 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
             lappend names_failed $name
         }
     }
-    foreach name [lsort -unique $names_failed] {
-        if {$name in $listed} {
-            incr missed
-            puts "listed miss: $name"
-        } else {
-            incr failed
-            lappend failures $name
-        }
-    }
+    tally $names_failed
     # a file that stops outside a test, or reports no result, is a failure
     set counted [regexp -line {Total\s+\d+\s+Passed\s+\d+} $output]
     if {!$counted} {
@@ -68,15 +74,7 @@ foreach line [split $output \n] {
         }
     }
 }
-foreach name [lsort -unique $names_failed] {
-    if {$name in $listed} {
-        incr missed
-        puts "listed miss: $name"
-    } else {
-        incr failed
-        lappend failures $name
-    }
-}
+tally $names_failed
 if {$exit_code ni {0 1} || $counted == 0 || ($exit_code == 1) != ($names_failed ne "")} {
     incr failed
     lappend failures "pytest (exit $exit_code)"
