@@ -6,8 +6,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[2]
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)")
 
@@ -56,13 +54,3 @@ def ngspice(name, deck):
     if result.returncode != 0 or re.search(r"^(Error|ERROR)\b", log, re.MULTILINE):
         raise RuntimeError(f"ngspice run {name} failed, see {folder}/run.log")
     return parse_figures(log)
-
-
-@pytest.fixture
-def apasizer_equation():
-    return equation
-
-
-@pytest.fixture
-def run_ngspice():
-    return ngspice
