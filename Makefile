@@ -3,9 +3,9 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all layout test signoff clean
+.PHONY: all layout gmid test signoff clean
 
-all: layout
+all: layout gmid
 
 layout: build/layout/cgm_bias.gds
 
@@ -16,7 +16,14 @@ build/layout/cgm_bias.gds: layout/cgm_bias.tcl
 		< /dev/null > magic.log 2>&1 || { tail -n 40 magic.log; exit 1; }
 	test -s build/layout/cgm_bias.gds
 
-test:
+gmid: build/gmid/done
+
+build/gmid/done: bin/apasizer lib/apasizer/gmid.tcl lib/apasizer/ngspice.tcl design/units.tcl
+	rm -f build/gmid/done
+	bin/apasizer gmid --kit $(PDK)
+	touch build/gmid/done
+
+test: gmid
 	tclsh tests/run.tcl
 
 signoff: all

@@ -75,10 +75,14 @@ proc ::apasizer::ngspice::parse {log} {
     return $figures
 }
 
-# Run a deck in build/runs/NAME and return its figures; every name in wanted must be there
-proc ::apasizer::ngspice::run {name deck wanted} {
+# Run folder build/runs/NAME with the deck and the kit settings
+proc ::apasizer::ngspice::folder {name} {
     variable root
-    set folder [file join $root build runs $name]
+    return [file join $root build runs $name]
+}
+
+proc ::apasizer::ngspice::prepare {name deck} {
+    set folder [folder $name]
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder run.sp] w]
@@ -89,27 +93,129 @@ proc ::apasizer::ngspice::run {name deck wanted} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $channel
-    set ::env(SPICE_USERINIT_DIR) $folder
 
     if {[auto_execok ngspice] eq ""} {
         error "run $name: ngspice is not on PATH"
     }
-    set status [catch {
-        exec -ignorestderr ngspice -b [file join $folder run.sp] \
-            -o [file join $folder run.log] < /dev/null > [file join $folder stdout.txt]
-    } message]
-    if {$status} {
-        error "run $name: ngspice failed ($message), see $folder/run.log"
+    return $folder
+}
+
+# Figures of a finished run; every name in wanted must be there
+proc ::apasizer::ngspice::collect {name folder wanted} {
+    if {[catch {read_file [file join $folder run.log]} log]} {
+        error "run $name: $log"
     }
-    set log [read_file [file join $folder run.log]]
     if {[regexp -line {^(Error|ERROR)\M.*$} $log error_line]} {
         error "run $name: $error_line"
     }
-    set figures [parse $log]
+    if {[catch {parse $log} figures]} {
+        error "run $name: $figures, see $folder/run.log"
+    }
     foreach figure $wanted {
         if {![dict exists $figures $figure]} {
             error "run $name: no value for $figure, see $folder/run.log"
         }
     }
     return $figures
+}
+
+proc ::apasizer::ngspice::command {folder} {
+    return [list ngspice -b [file join $folder run.sp] -o [file join $folder run.log]]
+}
+
+# Run a deck in build/runs/NAME and return its figures
+proc ::apasizer::ngspice::run {name deck wanted} {
+    set folder [prepare $name $deck]
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set status [catch {
+        exec -ignorestderr {*}[command $folder] < /dev/null > [file join $folder stdout.txt]
+    } message]
+    if {$status} {
+        error "run $name: ngspice failed ($message), see $folder/run.log"
+    }
+    return [collect $name $folder $wanted]
+}
+
+proc ::apasizer::ngspice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "cannot count the cores: $count"
+    }
+    return $count
+}
+
+# Runs {name deck wanted ...} in parallel, at most jobs at a time; returns name -> figures.
+# Every run is waited for, then the first failure in the given order is raised.
+proc ::apasizer::ngspice::run_parallel {runs {jobs 0}} {
+    variable pending
+    variable finished
+    if {$jobs < 1} {
+        set jobs [cores]
+    }
+    set order {}
+    set queue {}
+    foreach {name deck wanted} $runs {
+        if {$name in $order} {
+            error "run $name appears twice in one batch"
+        }
+        lappend order $name
+        lappend queue $name [prepare $name $deck] $wanted
+    }
+    set pending 0
+    set finished [dict create]
+    while {[llength $queue] > 0 || $pending > 0} {
+        while {[llength $queue] > 0 && $pending < $jobs} {
+            set queue [lassign $queue name folder wanted]
+            set ::env(SPICE_USERINIT_DIR) $folder
+            set channel [open |[concat [command $folder] {< /dev/null 2>@1}] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list ::apasizer::ngspice::drain \
+                $channel $name $folder $wanted]
+            incr pending
+        }
+        vwait ::apasizer::ngspice::pending
+    }
+
+    set results [dict create]
+    foreach name $order {
+        lassign [dict get $finished $name] status value
+        if {$status} {
+            error $value
+        }
+        dict set results $name $value
+    }
+    return $results
+}
+
+# Reads a child's output; at its end records the exit status and the figures
+proc ::apasizer::ngspice::drain {channel name folder wanted} {
+    variable pending
+    variable finished
+    set output [read $channel]
+    set out [open [file join $folder stdout.txt] a]
+    puts -nonewline $out $output
+    close $out
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        set message [string map {"child process exited abnormally" "non-zero exit"} $message]
+        set outcome [list 1 "run $name: ngspice failed ([string trim $message]), see $folder/run.log"]
+    } else {
+        set outcome [list [catch {collect $name $folder $wanted} value] $value]
+    }
+    dict set finished $name $outcome
+    incr pending -1
+}
+
+# ngspice's version line, for the headers of generated files
+proc ::apasizer::ngspice::version {} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    catch {exec -ignorestderr ngspice -v < /dev/null} text
+    if {![regexp {ngspice-[0-9][0-9A-Za-z.+-]*} $text version]} {
+        error "cannot read the ngspice version from: $text"
+    }
+    return $version
 }

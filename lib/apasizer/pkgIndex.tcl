@@ -3,5 +3,6 @@ package ifneeded apasizer 0.1 [list apply {{dir} {
     source [file join $dir headroom.tcl]
     source [file join $dir report.tcl]
     source [file join $dir equation.tcl]
+    source [file join $dir gmid.tcl]
     package provide apasizer 0.1
 }} $dir]

@@ -4,20 +4,26 @@ apasizer is a Tcl sizing tool that turns a target frequency into a laid-out, sig
 oscillator on SKY130. The first block is the single-VDIBA voltage-mode oscillator of "VDIBA-Based
 Fractional-Order Oscillator Design" (Section II.B), biased by a constant-gm cell and run from one 1.8 V
 supply. Today the repository holds the bias cell `cgm_bias` (schematic, layout script, bias testbench
-and its report in doc/cgm_bias.md) and the tool's equation core, which gives the oscillator's start-up
-boundary and running frequency (doc/equations.md). The oscillator itself, the rest of the sizing tool
-and the later blocks are not built yet, and signoff/pending lists each of them.
+and its report in doc/cgm_bias.md), the tool's equation core, which gives the oscillator's start-up
+boundary and running frequency (doc/equations.md), and the gm/ID tables of nfet_01v8 and pfet_01v8 at
+every corner (doc/gmid.md). The oscillator itself, the rest of the sizing tool and the later blocks are
+not built yet, and signoff/pending lists each of them.
 
 ## Set-up and use
 
 On a fresh machine with the tools below, two commands do everything:
 
-    make         # builds the layout of cgm_bias into build/layout/
+    make         # builds the layout of cgm_bias and the gm/ID tables into build/
     make test    # runs the tests, ending with a line "N passed, N failed"
 
 The equation core runs on its own, for example at the paper's values:
 
     bin/apasizer equation --c1 4.7p --c2 4.7p --r1 4.3k --r2 56k --gm 598u
+
+`bin/apasizer gmid` rebuilds the gm/ID tables, and `bin/apasizer lookup` reads one device from them,
+for example
+
+    bin/apasizer lookup --device nfet_01v8 --corner tt --temp 27 --l 1 --wf 2 --gm-id 12
 
 `make signoff` runs the sign-off, `signoff run signoff/vdiba_osc.toml`. CI runs all three through
 `.ci/run`, which also installs tcllib, patch, pytest, sympy and numpy.
@@ -49,7 +55,8 @@ so none is replaced.
 | layout/ | Magic Tcl scripts that draw the layouts |
 | benches/ | testbenches that signoff runs |
 | bin/apasizer | the command-line front end |
-| lib/apasizer/ | the Tcl package: the equation core, ngspice runs, the headroom check and generated doc sections |
+| lib/apasizer/ | the Tcl package: the equation core, the gm/ID tables, ngspice runs, the headroom check and generated doc sections |
+| design/ | the unit library (the lengths and finger widths the leaf cells offer) |
 | scripts/ | generators of committed reports |
 | studies/ | short studies cited in the design review |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
