@@ -5,10 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require apasizer
 
-set kit sky130A
-if {[info exists env(PDK)]} {
-    set kit $env(PDK)
-}
+set kit [apasizer::ngspice::default_kit]
 set width 2
 set ratios {25 20 15 10 5}
 set units [apasizer::gmid::units]

@@ -272,6 +272,14 @@ test gmid-real-ends {just inside each end of the real table's range passes, just
         [catch {apasizer::gmid::lookup_table $table 1 2 [expr {$bottom * (1 - 1e-9)}]}]
 } -result {0 1 0 1}
 
+test gmid-peak-first {the gm/ID peak is found when it comes first} -body {
+    apasizer::gmid::peak {25 20 22 3}
+} -result 0
+
+test gmid-peak-last {the gm/ID peak is found when it comes last} -body {
+    apasizer::gmid::peak {3 22 20 25}
+} -result 3
+
 # lookup on made-up rows
 proc looked {table gm_id {length 1}} {
     set result [apasizer::gmid::lookup_table $table $length 2 $gm_id]
@@ -344,6 +352,13 @@ test gmid-lookup-other-kit {a table built for another kit is refused} -body {
     }
     apasizer::gmid::lookup sky130A nfet_01v8 tt 27 1 2 12 $folder
 } -returnCodes error -result {table for nfet_01v8 at tt, 27 C was built for kit ihp-sg13g2, not sky130A}
+
+test gmid-lookup-misnamed {a table whose header names another corner is refused} -body {
+    set folder [file join $scratch misnamed]
+    file mkdir $folder
+    edited misnamed/nfet_01v8_ss_27.tsv $synthetic {set lines}
+    apasizer::gmid::lookup sky130A nfet_01v8 ss 27 1 2 12 $folder
+} -returnCodes error -result {table for nfet_01v8 at ss, 27 C holds corner tt}
 
 # reading tables back
 test gmid-read-missing {a missing table fails with its path} -body {

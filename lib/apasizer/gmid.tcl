@@ -60,18 +60,6 @@ proc ::apasizer::gmid::check_device {device} {
     }
 }
 
-# The kit's ngspice library; a kit that is not installed is an error that names it
-proc ::apasizer::gmid::kit_library {kit} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set, so kit $kit cannot be found"
-    }
-    set library [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
-    if {![file readable $library]} {
-        error "kit $kit is not installed: no ngspice library at $library"
-    }
-    return $library
-}
-
 proc ::apasizer::gmid::run_name {device corner temp} {
     return "gmid_${device}_${corner}_$temp"
 }
@@ -103,7 +91,7 @@ proc ::apasizer::gmid::sweep_deck {kit device corner temp units} {
     set model "sky130_fd_pr__$device"
 
     set lines [list "* gm/ID sweep of $device at $corner, $temp C" \
-        ".lib [kit_library $kit] $corner" \
+        ".lib [::apasizer::ngspice::kit_library $kit] $corner" \
         ".temp $temp" \
         "vd d 0 [expr {$sign * $vds}]" \
         "vg g 0 0"]
@@ -149,7 +137,7 @@ proc ::apasizer::gmid::read_curve {name path index} {
     set lines [split [string trim $text] \n]
     set header [lindex $lines 0]
     set expected [concat v-sweep vgs [lmap figure [lrange $raw 1 end] {string cat $figure _ $index}]]
-    if {$header ne $expected && [regexp -all -inline {\S+} $header] ne $expected} {
+    if {[regexp -all -inline {\S+} $header] ne $expected} {
         error "run $name: $path has header '$header', expected '$expected'"
     }
     set rows {}
@@ -235,15 +223,16 @@ proc ::apasizer::gmid::table_text {kit device corner temp units figures} {
 # Every table, runs in parallel; a table is written whole or not at all
 proc ::apasizer::gmid::build {args} {
     variable root
-    set options [dict merge [dict create kit sky130A out [file join $root build gmid] jobs 0 \
-        units "" devices $::apasizer::gmid::devices corners $::apasizer::gmid::corners \
-        temps $::apasizer::gmid::temperatures] $args]
+    set defaults [dict create kit [::apasizer::ngspice::default_kit] \
+        out [file join $root build gmid] jobs 0 units "" devices $::apasizer::gmid::devices \
+        corners $::apasizer::gmid::corners temps $::apasizer::gmid::temperatures]
+    set options [dict merge $defaults $args]
     set kit [dict get $options kit]
     set out [dict get $options out]
     set devices [dict get $options devices]
     set corners [dict get $options corners]
     set temps [dict get $options temps]
-    kit_library $kit
+    ::apasizer::ngspice::kit_library $kit
     set library [units [dict get $options units]]
     foreach device $devices {
         check_device $device
@@ -263,13 +252,13 @@ proc ::apasizer::gmid::build {args} {
     }
 
     set batch {}
-    set jobs_list {}
+    set sweeps {}
     foreach device $devices {
         foreach corner $corners {
             foreach temp $temps {
                 lappend batch [run_name $device $corner $temp] \
                     [sweep_deck $kit $device $corner $temp $library] sweep_points
-                lappend jobs_list [list $device $corner $temp]
+                lappend sweeps [list $device $corner $temp]
             }
         }
     }
@@ -277,8 +266,8 @@ proc ::apasizer::gmid::build {args} {
 
     file mkdir $out
     set written {}
-    foreach job $jobs_list {
-        lassign $job device corner temp
+    foreach sweep $sweeps {
+        lassign $sweep device corner temp
         set text [table_text $kit $device $corner $temp $library \
             [dict get $results [run_name $device $corner $temp]]]
         set path [table_path $out $device $corner $temp]
@@ -359,7 +348,8 @@ proc ::apasizer::gmid::read_table {path} {
             dict set curves $key [rising $path $key [dict get $curves $key]]
         }
     }
-    if {[dict size $curves] != [llength [dict get $info lengths]] * [llength [dict get $info finger_widths]]} {
+    set named [expr {[llength [dict get $info lengths]] * [llength [dict get $info finger_widths]]}]
+    if {[dict size $curves] != $named} {
         error "$path: rows for a length or width that the header does not name"
     }
     dict set info curves $curves
@@ -398,7 +388,7 @@ proc ::apasizer::gmid::peak {ratios} {
 }
 
 # Lookup in a table read back, at one length and finger width, by gm/ID.
-# The pfet_01v8 model has a small hump in gm/ID at some widths, so a value can be met at
+# The pfet_01v8 model has a hump in gm/ID, most marked at -40 C, so a value can be met at
 # more than one VGS above the peak. Such a value is refused rather than resolved silently.
 proc ::apasizer::gmid::lookup_table {table length width gm_id} {
     set where "[dict get $table device] L=$length W=$width at [dict get $table corner], [dict get $table temp] C"
@@ -407,7 +397,8 @@ proc ::apasizer::gmid::lookup_table {table length width gm_id} {
     }
     set key [list [expr {double($length)}] [expr {double($width)}]]
     if {![dict exists $table curves $key]} {
-        error "no curve for $where: the table has lengths [dict get $table lengths] and finger widths [dict get $table finger_widths]"
+        error "no curve for $where: the table has lengths [dict get $table lengths]\
+            and finger widths [dict get $table finger_widths]"
     }
     set curve [dict get $table curves $key]
     set ratios [dict get $curve gm_id]
@@ -452,7 +443,7 @@ proc ::apasizer::gmid::lookup_table {table length width gm_id} {
 # Lookup by kit, device, corner and temperature in build/gmid
 proc ::apasizer::gmid::lookup {kit device corner temp length width gm_id {folder ""}} {
     variable root
-    kit_library $kit
+    ::apasizer::ngspice::kit_library $kit
     check_device $device
     if {$folder eq ""} {
         set folder [file join $root build gmid]
@@ -460,6 +451,11 @@ proc ::apasizer::gmid::lookup {kit device corner temp length width gm_id {folder
     set table [read_table [table_path $folder $device $corner $temp]]
     if {[dict get $table kit] ne $kit} {
         error "table for $device at $corner, $temp C was built for kit [dict get $table kit], not $kit"
+    }
+    foreach {key value} [list device $device corner $corner temp $temp] {
+        if {[dict get $table $key] ne $value} {
+            error "table for $device at $corner, $temp C holds $key [dict get $table $key]"
+        }
     }
     return [lookup_table $table $length $width $gm_id]
 }

@@ -4,18 +4,24 @@ namespace eval ::apasizer::ngspice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-proc ::apasizer::ngspice::kit_library {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set, so no kit can be found"
-    }
-    set pdk_root $::env(PDK_ROOT)
-    set pdk sky130A
+proc ::apasizer::ngspice::default_kit {} {
     if {[info exists ::env(PDK)]} {
-        set pdk $::env(PDK)
+        return $::env(PDK)
     }
-    set library [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
+    return sky130A
+}
+
+# The kit's ngspice library; a kit that is not installed is an error that names it
+proc ::apasizer::ngspice::kit_library {{kit ""}} {
+    if {$kit eq ""} {
+        set kit [default_kit]
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so kit $kit cannot be found"
+    }
+    set library [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
     if {![file readable $library]} {
-        error "kit $pdk: no ngspice library at $library"
+        error "kit $kit is not installed: no ngspice library at $library"
     }
     return $library
 }
@@ -210,12 +216,17 @@ proc ::apasizer::ngspice::drain {channel name folder wanted} {
 
 # ngspice's version line, for the headers of generated files
 proc ::apasizer::ngspice::version {} {
+    variable version
+    if {[info exists version]} {
+        return $version
+    }
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
     catch {exec -ignorestderr ngspice -v < /dev/null} text
-    if {![regexp {ngspice-[0-9][0-9A-Za-z.+-]*} $text version]} {
+    if {![regexp {ngspice-[0-9][0-9A-Za-z.+-]*} $text found]} {
         error "cannot read the ngspice version from: $text"
     }
+    set version $found
     return $version
 }
