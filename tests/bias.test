@@ -137,7 +137,7 @@ test bias-wrong-kit {a kit that is not installed is named} -body {
     set status [catch {apasizer::ngspice::corner_header tt 1.8 27} message]
     set ::env(PDK) $saved
     list $status $message
-} -match glob -result {1 {kit nokit: *}} -setup {
+} -match glob -result {1 {kit nokit is not installed: *}} -setup {
     if {![info exists ::env(PDK)]} {set ::env(PDK) sky130A}
 }
 
@@ -147,7 +147,7 @@ test bias-no-pdk-root {no PDK_ROOT is an error, not a default} -body {
     set status [catch {apasizer::ngspice::corner_header tt 1.8 27} message]
     set ::env(PDK_ROOT) $saved
     list $status $message
-} -result {1 {PDK_ROOT is not set, so no kit can be found}}
+} -result {1 {PDK_ROOT is not set, so kit sky130A cannot be found}}
 
 # schematic at tt against the weak-inversion hand value I = 4 n UT ln K / Rb
 proc hand_tail_current {temp} {

@@ -75,12 +75,12 @@ proc direct_deck {device points} {
     return [join $lines \n]
 }
 
-set lengths [dict get [apasizer::gmid::units] nfet_01v8 lengths]
 set direct [dict create]
 foreach device {nfet_01v8 pfet_01v8} {
+    set lengths [dict get [apasizer::gmid::units] $device lengths]
     set points {}
     set found {}
-    foreach length [dict get [apasizer::gmid::units] $device lengths] {
+    foreach length $lengths {
         if {[catch {apasizer::gmid::lookup sky130A $device tt 27 $length 2 12} looked]} {
             break
         }
@@ -106,7 +106,7 @@ proc direct_figure {device name index} {
 
 foreach device {nfet_01v8 pfet_01v8} {
     set index 0
-    foreach length $lengths {
+    foreach length [dict get [apasizer::gmid::units] $device lengths] {
         set number [expr {$index + 1}]
         test gmid-direct-$device-L$length "gm/ID 12 at L=$length: table and a direct op agree within 1%" -body {
             set looked [lindex [dict get $direct $device] 0 $index]
@@ -359,6 +359,42 @@ test gmid-lookup-misnamed {a table whose header names another corner is refused}
     edited misnamed/nfet_01v8_ss_27.tsv $synthetic {set lines}
     apasizer::gmid::lookup sky130A nfet_01v8 ss 27 1 2 12 $folder
 } -returnCodes error -result {table for nfet_01v8 at ss, 27 C holds corner tt}
+
+# the command line
+proc apasizer {args} {
+    set status [catch {exec -ignorestderr tclsh [file join $::root bin apasizer] {*}$args 2>@1} output]
+    set code 0
+    if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
+        set code [lindex $::errorCode 2]
+    }
+    list $code [string map {"\nchild process exited abnormally" ""} $output]
+}
+
+test gmid-command-lookup {apasizer lookup prints name = value lines} -body {
+    lassign [apasizer lookup --device nfet_01v8 --corner tt --temp 27 --l 1 --wf 2 --gm-id 12] code output
+    list $code [regexp -line {^id_per_w = 2\.83[0-9]*e-6$} $output] [regexp -line {^vgs = 0\.730} $output]
+} -result {0 1 1}
+
+test gmid-command-required {apasizer lookup without --gm-id exits 2} -body {
+    apasizer lookup --device nfet_01v8 --corner tt --temp 27 --l 1 --wf 2
+} -result {2 {apasizer: lookup: --gm-id is required}}
+
+test gmid-command-nokit {apasizer gmid for kit nokit exits 1 and names the kit} -body {
+    lassign [apasizer gmid --kit nokit --out $scratch] code output
+    list $code [string match "apasizer: gmid: kit nokit is not installed*" $output]
+} -result {1 1}
+
+test gmid-command-unknown {apasizer gmid with an unknown option exits 2} -body {
+    apasizer gmid --corner tt
+} -result {2 {apasizer: gmid: unknown option --corner}}
+
+test gmid-command-subset {apasizer gmid builds one table equal to the one make built} -body {
+    set folder [file join $scratch subset]
+    lassign [apasizer gmid --devices pfet_01v8 --corners fs --temps 125 --out $folder --jobs 1] code output
+    list $code $output [string equal \
+        [apasizer::ngspice::read_file [apasizer::gmid::table_path $folder pfet_01v8 fs 125]] \
+        [apasizer::ngspice::read_file [apasizer::gmid::table_path $tables pfet_01v8 fs 125]]]
+} -match glob -result {0 {gm/ID tables written: 1 in *subset} 1}
 
 # reading tables back
 test gmid-read-missing {a missing table fails with its path} -body {

@@ -95,7 +95,9 @@ a value half-way between two rows whose columns rise and fall, the same rows wri
 falling, a value also met below the peak, each end of the range just inside and just outside, and a
 curve with a hump. Copies with a garbled value, a short line, missing rows, a header without the
 point count and swapped columns each fail with the file and line. A missing table, a table built for
-another kit and the made-up kit nokit fail too.
+another kit or corner and the made-up kit nokit fail too. `bin/apasizer gmid` is run once for one
+table, which must equal the one `make` built, and both commands are run with a missing, an unknown
+and a wrong-kit option.
 
 ## gm/ID against current density at tt
 
