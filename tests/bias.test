@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require apasizer
+source [file join $root tests helpers.tcl]
 
 set bench [file join $root benches bias.sp]
 set fixture [file join $root tests cases bias_fixture.spice]
@@ -32,10 +33,6 @@ proc fixture_run {name vdd {overrides {}}} {
     set deck [apasizer::ngspice::assemble [fixture_header $vdd $overrides] [list $fixture] $bench]
     return [apasizer::ngspice::run test_bias_$name $deck \
         {ibias_ua ibias_spread_pct idd_ua idd_off_ua t_vmid_ns vmid_ratio t_bias_us}]
-}
-
-proc near {value expected tolerance} {
-    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
 }
 
 proc figure {figures name {index 0}} {

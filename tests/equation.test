@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require apasizer
+source [file join $root tests helpers.tcl]
 
 set pi [expr {acos(-1.0)}]
 set paper {c1 4.7e-12 c2 4.7e-12 r1 4300.0 r2 56000.0 gm 598e-6}
@@ -14,10 +15,6 @@ set ideal {beta 1.0 ro 0.0 go 0.0 ca 0.0 cz 0.0 cw 0.0}
 
 proc circuit {args} {
     return [dict merge $::ideal {*}$args]
-}
-
-proc near {x y tolerance} {
-    expr {abs($x - $y) <= $tolerance * abs($y)}
 }
 
 proc figure {figures name} {
@@ -30,16 +27,6 @@ proc equation_2 {values} {
     return [list [expr {$gm * $r2 + 1}] \
         [expr {$r1 * $c1 + $r1 * $c2 + 2 * $r2 * $c2 - $gm * $r1 * $r2 * $c2}] \
         [expr {$r1 * $r2 * $c1 * $c2}] 0.0]
-}
-
-proc command {args} {
-    set status [catch {exec tclsh [file join $::root bin apasizer] {*}$args 2>@1} output options]
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-        return [list $code $output]
-    }
-    return [list 0 $output]
 }
 
 set paper_command {--c1 4.7p --c2 4.7p --r1 4.3k --r2 56k --gm 598u}

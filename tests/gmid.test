@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require apasizer
+source [file join $root tests helpers.tcl]
 
 set tables [file join $root build gmid]
 set synthetic [file join $root tests cases gmid_synthetic.tsv]
@@ -12,22 +13,11 @@ set scratch [file join $root build tests gmid]
 file delete -force $scratch
 file mkdir $scratch
 
-proc within {value reference tolerance} {
-    expr {abs($value - $reference) <= $tolerance * abs($reference)}
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # copy of a table with its lines passed through a script
 proc edited {name source script} {
     set lines [split [string trimright [apasizer::ngspice::read_file $source] \n] \n]
     set lines [apply [list lines $script] $lines]
-    write_text [file join $::scratch $name] "[join $lines \n]\n"
+    apasizer::ngspice::write_file [file join $::scratch $name] "[join $lines \n]\n"
 }
 
 # Direct operating points at the lookup's bias for every length of one device at tt, 27 C:
@@ -114,9 +104,9 @@ foreach device {nfet_01v8 pfet_01v8} {
             set gm_op [direct_figure $device gmop_$number 0]
             set gm_step [expr {([direct_figure $device igp_$number 0] \
                 - [direct_figure $device igm_$number 0]) / (2 * $step_vgs)}]
-            list [within [expr {$gm_op / $id}] 12 0.01] \
-                [within [expr {$gm_step / $id}] 12 0.01] \
-                [within [expr {$id / 2.0}] [dict get $looked id_per_w] 0.01]
+            list [near [expr {$gm_op / $id}] 12 0.01] \
+                [near [expr {$gm_step / $id}] 12 0.01] \
+                [near [expr {$id / 2.0}] [dict get $looked id_per_w] 0.01]
         } -result {1 1 1}
 
         test gmid-second-$device-L$length "gds from +-5 mV, Cgg and Cgd from AC at L=$length within 2%" -body {
@@ -124,12 +114,12 @@ foreach device {nfet_01v8 pfet_01v8} {
             set id [direct_figure $device in_$number 0]
             set gds [expr {([direct_figure $device idp_$number 0] \
                 - [direct_figure $device idm_$number 0]) / (2 * $step_vds)}]
-            list [within [expr {$gds / $id}] [dict get $looked gds_id] 0.02] \
-                [within [expr {[direct_figure $device cgg_$number 0] / 2.0}] \
+            list [near [expr {$gds / $id}] [dict get $looked gds_id] 0.02] \
+                [near [expr {[direct_figure $device cgg_$number 0] / 2.0}] \
                     [dict get $looked cgg_per_w] 0.02] \
-                [within [expr {[direct_figure $device cgd_$number 0] / 2.0}] \
+                [near [expr {[direct_figure $device cgd_$number 0] / 2.0}] \
                     [dict get $looked cgd_per_w] 0.02] \
-                [within [direct_figure $device vth_$number 0] [dict get $looked vth] 0.01]
+                [near [direct_figure $device vth_$number 0] [dict get $looked vth] 0.01]
         } -result {1 1 1 1}
         incr index
     }
@@ -166,7 +156,7 @@ foreach device {nfet_01v8 pfet_01v8} {
                 set misses {}
                 dict for {key curve} [dict get $table curves] {
                     lassign [weak_inversion $table $key] n ratio hand
-                    if {![within $ratio $hand 0.10] || $n < 1} {
+                    if {![near $ratio $hand 0.10] || $n < 1} {
                         lappend misses [list $key $n $ratio $hand]
                     }
                 }
@@ -193,7 +183,7 @@ foreach device {nfet_01v8 pfet_01v8} {
                 if {$device eq "nfet_01v8"} {
                     set n_cold [lindex [weak_inversion $cold $key] 0]
                     set n_hot [lindex [weak_inversion $hot $key] 0]
-                    if {![within $n_hot $n_cold 0.10]} {
+                    if {![near $n_hot $n_cold 0.10]} {
                         lappend misses [list $key n $n_cold $n_hot]
                     }
                 }
@@ -361,36 +351,28 @@ test gmid-lookup-misnamed {a table whose header names another corner is refused}
 } -returnCodes error -result {table for nfet_01v8 at ss, 27 C holds corner tt}
 
 # the command line
-proc apasizer {args} {
-    set status [catch {exec -ignorestderr tclsh [file join $::root bin apasizer] {*}$args 2>@1} output]
-    set code 0
-    if {$status && [lindex $::errorCode 0] eq "CHILDSTATUS"} {
-        set code [lindex $::errorCode 2]
-    }
-    list $code [string map {"\nchild process exited abnormally" ""} $output]
-}
 
 test gmid-command-lookup {apasizer lookup prints name = value lines} -body {
-    lassign [apasizer lookup --device nfet_01v8 --corner tt --temp 27 --l 1 --wf 2 --gm-id 12] code output
+    lassign [command lookup --device nfet_01v8 --corner tt --temp 27 --l 1 --wf 2 --gm-id 12] code output
     list $code [regexp -line {^id_per_w = 2\.83[0-9]*e-6$} $output] [regexp -line {^vgs = 0\.730} $output]
 } -result {0 1 1}
 
 test gmid-command-required {apasizer lookup without --gm-id exits 2} -body {
-    apasizer lookup --device nfet_01v8 --corner tt --temp 27 --l 1 --wf 2
+    command lookup --device nfet_01v8 --corner tt --temp 27 --l 1 --wf 2
 } -result {2 {apasizer: lookup: --gm-id is required}}
 
 test gmid-command-nokit {apasizer gmid for kit nokit exits 1 and names the kit} -body {
-    lassign [apasizer gmid --kit nokit --out $scratch] code output
+    lassign [command gmid --kit nokit --out $scratch] code output
     list $code [string match "apasizer: gmid: kit nokit is not installed*" $output]
 } -result {1 1}
 
 test gmid-command-unknown {apasizer gmid with an unknown option exits 2} -body {
-    apasizer gmid --corner tt
+    command gmid --corner tt
 } -result {2 {apasizer: gmid: unknown option --corner}}
 
 test gmid-command-subset {apasizer gmid builds one table equal to the one make built} -body {
     set folder [file join $scratch subset]
-    lassign [apasizer gmid --devices pfet_01v8 --corners fs --temps 125 --out $folder --jobs 1] code output
+    lassign [command gmid --devices pfet_01v8 --corners fs --temps 125 --out $folder --jobs 1] code output
     list $code $output [string equal \
         [apasizer::ngspice::read_file [apasizer::gmid::table_path $folder pfet_01v8 fs 125]] \
         [apasizer::ngspice::read_file [apasizer::gmid::table_path $tables pfet_01v8 fs 125]]]
@@ -441,7 +423,7 @@ test gmid-read-columns {a table with its columns swapped fails} -body {
 # sweep output read back from a run folder
 proc curve_file {name rows} {
     set header "v-sweep vgs [join [lmap figure {id gm gds cgg cgso cgdo cgbo cgd vth} {string cat $figure _1}]]"
-    write_text [file join $::scratch $name] "$header\n[join $rows \n]\n"
+    apasizer::ngspice::write_file [file join $::scratch $name] "$header\n[join $rows \n]\n"
 }
 set good_row {0.1 0.1 1e-9 2e-8 1e-10 1e-15 1e-16 1e-16 1e-20 -1e-18 0.6}
 
@@ -491,11 +473,11 @@ test gmid-parallel-unparsed {a run with an unparsed figure line is an error that
 } -returnCodes error -match glob -result {run probe_nan: unparsed line: y = nan*}
 
 test gmid-units-missing-key {a unit library entry without finger widths is an error} -body {
-    apasizer::gmid::units [write_text [file join $scratch units.tcl] "nfet_01v8 {lengths {1 2}}\n"]
+    apasizer::gmid::units [apasizer::ngspice::write_file [file join $scratch units.tcl] "nfet_01v8 {lengths {1 2}}\n"]
 } -returnCodes error -match glob -result {unit library *units.tcl: nfet_01v8 has no finger_widths}
 
 test gmid-units-garbled {a unit library length that is not a positive number is an error} -body {
-    apasizer::gmid::units [write_text [file join $scratch units.tcl] \
+    apasizer::gmid::units [apasizer::ngspice::write_file [file join $scratch units.tcl] \
         "nfet_01v8 {lengths {1 -2} finger_widths 2}\n"]
 } -returnCodes error -match glob -result {unit library *: nfet_01v8 has lengths entry '-2'}
 

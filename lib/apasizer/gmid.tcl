@@ -271,10 +271,7 @@ proc ::apasizer::gmid::build {args} {
         set text [table_text $kit $device $corner $temp $library \
             [dict get $results [run_name $device $corner $temp]]]
         set path [table_path $out $device $corner $temp]
-        set channel [open $path.part w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $path.part $path
+        file rename -force [::apasizer::ngspice::write_file $path.part $text] $path
         lappend written $path
     }
     return $written

@@ -22,10 +22,8 @@ proc ::apasizer::headroom::operating_point {name corner netlist instances device
     lassign $corner process vdd temp
     set bench [file join $::apasizer::ngspice::root build runs ${name}_bench.sp]
     file mkdir [file dirname $bench]
-    set channel [open $bench w]
-    puts $channel [join [list "* $name operating point" {*}$instances ".control" "op" \
-        [probe_lines $devices] {*}$extra ".endc" ".end"] \n]
-    close $channel
+    ::apasizer::ngspice::write_file $bench "[join [list "* $name operating point" {*}$instances \
+        ".control" "op" [probe_lines $devices] {*}$extra ".endc" ".end"] \n]\n"
     set deck [::apasizer::ngspice::assemble [::apasizer::ngspice::corner_header $process $vdd $temp] \
         [list $netlist] $bench]
     return [::apasizer::ngspice::run $name $deck {}]

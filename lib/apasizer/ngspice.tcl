@@ -50,6 +50,13 @@ proc ::apasizer::ngspice::read_file {path} {
     return $text
 }
 
+proc ::apasizer::ngspice::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 # Deck from a header, included netlists and a bench body; the bench's title line is kept out
 proc ::apasizer::ngspice::assemble {header netlists bench} {
     set lines [list "* apasizer run" $header]
@@ -91,14 +98,10 @@ proc ::apasizer::ngspice::prepare {name deck} {
     set folder [folder $name]
     file delete -force $folder
     file mkdir $folder
-    set channel [open [file join $folder run.sp] w]
-    puts $channel $deck
-    close $channel
+    write_file [file join $folder run.sp] "$deck\n"
 
     # kit settings: HSPICE-style nf and W, as signoff runs the decks
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
+    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
     if {[auto_execok ngspice] eq ""} {
         error "run $name: ngspice is not on PATH"

@@ -12,7 +12,5 @@ proc ::apasizer::report::replace_section {path start end lines} {
     }
     set head [string range $text 0 [expr {$first + [string length $start] - 1}]]
     set tail [string range $text $last end]
-    set channel [open $path w]
-    puts -nonewline $channel "$head\n[join $lines \n]\n$tail"
-    close $channel
+    ::apasizer::ngspice::write_file $path "$head\n[join $lines \n]\n$tail"
 }
