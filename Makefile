@@ -11,7 +11,7 @@ layout: build/layout/cgm_bias.gds
 
 build/layout/cgm_bias.gds: layout/cgm_bias.tcl
 	mkdir -p build/layout
-	rm -f build/layout/cgm_bias.gds
+	rm -f build/layout/cgm_bias.gds build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cgm_bias.tcl \
 		< /dev/null > magic.log 2>&1 || { tail -n 40 magic.log; exit 1; }
 	test -s build/layout/cgm_bias.gds

@@ -1,6 +1,10 @@
 * bias bench: cgm_bias supply sweep, enable step and supply ramp
 .param ramp=0 tramp=10u ten=1u
 
+* Gear integration: with the trapezoidal rule the tail current can ring from
+* step to step long after every node has settled, which reads as a slow bias.
+.option method=gear
+
 XDUT VDD VSS EN NBIAS PBIAS VMID cgm_bias
 XTAIL DT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=32
 VDT DT VSS 0.5
@@ -27,10 +31,13 @@ meas dc ibias find ib at=$vsup
 meas dc ibmax max ib from=1.6199 to=1.9801
 meas dc ibmin min ib from=1.6199 to=1.9801
 meas dc iddon find iddc at=$vsup
+meas dc vmlow find v(vmid) at=1.62
+meas dc vmhigh find v(vmid) at=1.98
 let ibias_ua = ibias*1e6
 let ibias_spread_pct = 100*(ibmax-ibmin)/ibias
 let idd_ua = iddon*1e6
-print ibias_ua ibias_spread_pct idd_ua
+let dvmid_mv = (vmhigh-vmlow)*1e3
+print ibias_ua ibias_spread_pct idd_ua dvmid_mv
 
 * EN step with VDD steady
 alterparam ramp=0
@@ -42,12 +49,18 @@ meas tran tev when v(en)=half rise=1
 meas tran itf avg ib from=7u to=8u
 meas tran vmf avg v(vmid) from=7u to=8u
 meas tran idoff avg i(vdd) from=0.4u to=0.9u
-let v63 = 0.632*vmf
-meas tran t63 when v(vmid)=v63 rise=1
 let idd_off_ua = -idoff*1e6
-let t_vmid_ns = (t63-tev)*1e9
-let vmid_ratio = vmf/$vsup
-print idd_off_ua t_vmid_ns vmid_ratio
+print idd_off_ua
+
+* a VMID that never comes up reads as the whole run
+if vmf < 0.1
+  let t_vmid_ns = (8u-tev)*1e9
+else
+  let v63 = 0.632*vmf
+  meas tran t63 when v(vmid)=v63 rise=1
+  let t_vmid_ns = (t63-tev)*1e9
+end
+print t_vmid_ns
 
 * a cell that has not started reads as the whole run
 if itf < 10e-6

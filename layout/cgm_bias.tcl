@@ -173,9 +173,7 @@ set track(ENB) 38.6
 set track(SU) 39.2
 set track(NBIAS) 39.8
 set track(PBIAS) 40.4
-set track(RT) 41.0
-set track(RB) 41.6
-set track(VMID) 42.2
+set track(VMID) 41.0
 
 # M1 and M2 in one deep n-well
 
@@ -306,7 +304,7 @@ via2 17.0 32.0
 wire metal3 0.3 17.0 32.0 17.0 $track(NBIAS)
 via2 17.0 $track(NBIAS)
 
-# enable, start-up and divider switches, PMOS side
+# enable and start-up switches, PMOS side
 proc single {type x y w l drain gate} {
     global track
     set row [mosrow $type $x $y $w $l "a" {b d}]
@@ -317,11 +315,20 @@ proc single {type x y w l drain gate} {
     return $row
 }
 
-single p 29.0 $yp 0.42 16 SU ENB
-set divider [mosrow p 47.5 $yp 4 0.15 "aa" {b d b}]
-set cx [lindex [dict get $divider gaps] 1]
-drop $cx [dict get $divider midy] [expr {$cx+0.5}] $track(RT)
-drop [dict get $divider gate] [dict get $divider gatey] [expr {[dict get $divider gate]-0.6}] $track(ENB)
+single p 29.0 $yp 0.42 4 SU ENB
+
+# replica mirror output, four 6/2 fingers like M4
+lassign [dummied 4] fingers gaps
+set replica [mosrow p 34.5 $yp 6 2 $fingers $gaps]
+set rmid [dict get $replica midy]
+set rdrains [drains $replica]
+foreach cx $rdrains { via1 $cx $rmid }
+wire metal2 0.5 [lindex $rdrains 0] $rmid [lindex $rdrains end] $rmid
+via2 42.9 $rmid
+wire metal3 0.3 42.9 $rmid 42.9 $track(VMID)
+via2 42.9 $track(VMID)
+drop [dict get $replica gate] [dict get $replica gatey] 40.6 $track(PBIAS)
+
 single p 50.5 $yp 1 0.15 PBIAS EN
 set last [single p 53.5 $yp 1 0.15 ENB EN]
 
@@ -340,17 +347,27 @@ set yn 44.35
 single n 5.0 $yn 0.5 0.15 ENB EN
 single n 8.0 $yn 1 0.15 NBIAS ENB
 single n 11.0 $yn 0.5 0.15 SU ENB
-single n 14.0 $yn 0.42 1 PBIAS SU
-set startup [mosrow n 17.5 $yn 5 1 "aaaa" {b d b d b}]
+single n 14.0 $yn 2 1 PBIAS SU
+single n 28.0 $yn 0.5 0.15 VMID ENB
+set startup [mosrow n 31.0 $yn 5 1 "aaaaaaaa" {b d b d b d b d b}]
 set smid [dict get $startup midy]
 foreach cx [drains $startup] { via1 $cx $smid }
 wire metal2 0.5 [lindex [drains $startup] 0] $smid [lindex [drains $startup] end] $smid
-via2 20.4 $smid
-wire metal3 0.3 20.4 $smid 20.4 $track(SU)
-via2 20.4 $track(SU)
-drop 18.9 [dict get $startup gatey] 18.3 $track(NBIAS)
-single n 25.0 $yn 4 0.15 RB EN
-set last [single n 28.0 $yn 0.5 0.15 VMID ENB]
+via2 36.62 $smid
+wire metal3 0.3 36.62 $smid 36.62 $track(SU)
+via2 36.62 $track(SU)
+drop 39.34 [dict get $startup gatey] 38.7 $track(NBIAS)
+
+# replica diode, a copy of M1 with VP on drain and gate
+lassign [dummied 8] fingers gaps
+set last [mosrow n 52.0 $yn 5 1 $fingers $gaps]
+set dmid [dict get $last midy]
+set ddrains [drains $last]
+foreach cx $ddrains { via1 $cx $dmid }
+wire metal2 0.5 [lindex $ddrains 0] $dmid 66.675 $dmid
+set stub [lindex [dict get $last gaps] 5]
+wire metal2 0.32 $stub $dmid $stub [dict get $last gatey]
+via1 $stub [dict get $last gatey]
 
 # NMOS body strip on VSS, joined to the guard ring
 bodystrip psubdiff psubdiffcont 5.0 [dict get $last right] 43.0 0.4
@@ -362,7 +379,7 @@ wire metal4 0.5 29.19 27.9 29.19 25.6
 
 # resistors
 place sky130_fd_pr__res_xhigh_po_2p85 rb 48.6 2.5 w 2.85 l 6.3 nx 2 guard 0
-place sky130_fd_pr__res_xhigh_po_1p41 rd 56.0 2.5 w 1.41 l 17.5 nx 8 guard 0
+place sky130_fd_pr__res_xhigh_po_2p85 rr 55.26 2.5 w 2.85 l 6.3 nx 4 guard 0
 place sky130_fd_pr__cap_mim_m3_1 cm 22.0 4.0 w 22 l 22
 
 # NR to the top of RB1, RBM across the bottom, RB2 to VSS
@@ -373,17 +390,18 @@ via1 53.4 11.9
 wire metal2 0.32 53.4 11.9 71.4 11.9
 via1 71.4 11.9
 
-# divider as a meander, VMID after the fourth segment
+# replica resistor as a meander on Rb's pitch, VMID at the top of the first
+# segment and VP at the top of the last
 set segment {}
-for {set k 0} {$k < 8} {incr k} { lappend segment [expr {56.705 + 1.89*$k}] }
-foreach k {0 2 4 6} { rect metal1 [lindex $segment $k] 2.8 [lindex $segment [expr {$k+1}]] 4.4 }
-foreach k {1 3 5} { rect metal1 [lindex $segment $k] 22.3 [lindex $segment [expr {$k+1}]] 23.9 }
-foreach {x net} [list [lindex $segment 0] RT 63.32 VMID [lindex $segment 7] RB] {
-    via1 $x 22.6
-    wire metal2 0.32 $x 22.6 $x 23.6
-    via2 $x 23.6
-    wire metal3 0.3 $x 23.6 $x $track($net)
-    via2 $x $track($net)
+for {set k 0} {$k < 4} {incr k} { lappend segment [expr {56.685 + 3.33*$k}] }
+foreach k {0 2} { rect metal1 [lindex $segment $k] 2.8 [lindex $segment [expr {$k+1}]] 4.4 }
+rect metal1 [lindex $segment 1] 11.0 [lindex $segment 2] 12.6
+foreach {x ytop} [list [lindex $segment 0] $track(VMID) [lindex $segment 3] $dmid] {
+    via1 $x 12.55
+    wire metal2 0.32 $x 12.55 $x 13.3
+    via2 $x 13.3
+    wire metal3 0.3 $x 13.3 $x $ytop
+    via2 $x $ytop
 }
 
 # capacitor bottom plate to the guard ring

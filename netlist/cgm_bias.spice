@@ -16,22 +16,18 @@ XMPD PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMND NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
 
 * start-up
-XMS1 SU ENB VDD VDD sky130_fd_pr__pfet_01v8 L=16 W=0.42
-XMS2 SU NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4
-XMS3 PBIAS SU VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
+XMS1 SU ENB VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.42
+XMS2 SU NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8
+XMS3 PBIAS SU VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2
 XMS4 SU ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 
-* mid-rail divider
-XMDP RT ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
-XRD1 RT RD1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=17.5
-XRD2 RD1 RD2 VSS sky130_fd_pr__res_xhigh_po_1p41 L=17.5
-XRD3 RD2 RD3 VSS sky130_fd_pr__res_xhigh_po_1p41 L=17.5
-XRD4 RD3 VMID VSS sky130_fd_pr__res_xhigh_po_1p41 L=17.5
-XRD5 VMID RD5 VSS sky130_fd_pr__res_xhigh_po_1p41 L=17.5
-XRD6 RD5 RD6 VSS sky130_fd_pr__res_xhigh_po_1p41 L=17.5
-XRD7 RD6 RD7 VSS sky130_fd_pr__res_xhigh_po_1p41 L=17.5
-XRD8 RD7 RB VSS sky130_fd_pr__res_xhigh_po_1p41 L=17.5
-XMDN RB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4
+* mid-rail replica
+XMR VMID PBIAS VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=24 nf=4
+XRR1 VMID RR1 VSS sky130_fd_pr__res_xhigh_po_2p85 L=6.3
+XRR2 RR1 RR2 VSS sky130_fd_pr__res_xhigh_po_2p85 L=6.3
+XRR3 RR2 RR3 VSS sky130_fd_pr__res_xhigh_po_2p85 L=6.3
+XRR4 RR3 VP VSS sky130_fd_pr__res_xhigh_po_2p85 L=6.3
+XMRD VP VP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8
 XMVD VMID ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XCM VMID VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 .ends cgm_bias

@@ -14,6 +14,8 @@ set table {
     M2   nfet  "degenerated, M2"
     M3   pfet  "mirror diode"
     M4   pfet  "mirror output"
+    MR   pfet  "replica mirror output"
+    MRD  nfet  "replica diode"
     MS1  pfet  "start-up pull-up"
     TAIL nfet  "bench tail load"
     MS2  nfet  "start-up sense"
@@ -23,11 +25,9 @@ set table {
     MEN  nfet  "enable inverter"
     MPD  pfet  "PBIAS pull-up"
     MND  nfet  "NBIAS pull-down"
-    MDP  pfet  "divider switch"
-    MDN  nfet  "divider switch"
     MVD  nfet  "VMID pull-down"
 }
-set saturated {M1 M2 M3 M4 MS1 TAIL}
+set saturated {M1 M2 M3 M4 MR MRD MS1 TAIL}
 
 set paths [dict create]
 foreach {device model role} $table {

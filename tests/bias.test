@@ -18,8 +18,8 @@ set corners {
 
 # fixture header: no kit models, hand-known parameters
 proc fixture_header {vdd overrides} {
-    set params [dict create gm_tail 40u offset 0 slope 1 c_nbias 1p c_vmid 1.6p \
-        r_leak 1e12 started 1 fade_start 1 fade_end 2 fade_to 1]
+    set params [dict create gm_tail 40u offset 0 slope 1 vmid_base 0.7 vmid_slope 0.05 \
+        c_nbias 1p c_vmid 1.6p r_leak 1e12 started 1 fade_start 1 fade_end 2 fade_to 1]
     set params [dict merge $params $overrides]
     set lines [list ".temp 27" ".param vdd=$vdd"]
     dict for {name value} $params {
@@ -32,14 +32,14 @@ proc fixture_run {name vdd {overrides {}}} {
     global bench fixture
     set deck [apasizer::ngspice::assemble [fixture_header $vdd $overrides] [list $fixture] $bench]
     return [apasizer::ngspice::run test_bias_$name $deck \
-        {ibias_ua ibias_spread_pct idd_ua idd_off_ua t_vmid_ns vmid_ratio t_bias_us}]
+        {ibias_ua ibias_spread_pct idd_ua idd_off_ua t_vmid_ns dvmid_mv t_bias_us}]
 }
 
 proc figure {figures name {index 0}} {
     return [lindex [dict get $figures $name] $index]
 }
 
-# fixture at 1.8 V: I = gm (offset + slope VDD)/2, tau = 50 kOhm C
+# fixture at 1.8 V: I = gm (offset + slope VDD)/2, tau = 50 kOhm C, dVMID = vmid_slope x 0.36 V
 test bias-fixture-nominal {figures of the hand-known fixture at 1.8 V} -body {
     set f [fixture_run nominal 1.8]
     list [near [figure $f ibias_ua] 36.0 0.005] \
@@ -48,7 +48,7 @@ test bias-fixture-nominal {figures of the hand-known fixture at 1.8 V} -body {
         [near [figure $f t_bias_us 0] [expr {0.05 * log(10)}] 0.02] \
         [expr {[figure $f t_bias_us 1] == 0}] \
         [near [figure $f t_vmid_ns] 80.0 0.02] \
-        [near [figure $f vmid_ratio] 0.5 0.005] \
+        [near [figure $f dvmid_mv] 18.0 0.005] \
         [expr {abs([figure $f idd_off_ua]) < 1e-3}]
 } -result {1 1 1 1 1 1 1 1}
 
@@ -68,6 +68,17 @@ test bias-fixture-spread-falling-high {falling current, spread over I(1.98 V)} -
     list [near [figure $f ibias_ua] 32.4 0.005] [near [figure $f ibias_spread_pct] [expr {180.0 / 8.1}] 0.005]
 } -result {1 1}
 
+# dvmid_mv keeps its sign, and a VMID that does not move reads as zero
+test bias-fixture-dvmid-falling {VMID falling with VDD} -body {
+    set f [fixture_run dvmid_falling 1.8 {vmid_base 0.88 vmid_slope -0.05}]
+    near [figure $f dvmid_mv] -18.0 0.005
+} -result 1
+
+test bias-fixture-dvmid-flat {VMID independent of VDD} -body {
+    set f [fixture_run dvmid_flat 1.8 {vmid_base 0.79 vmid_slope 0}]
+    expr {abs([figure $f dvmid_mv]) < 1e-3}
+} -result 1
+
 # just past each of our rows
 test bias-fixture-settle-past {t_bias just over 1 us} -body {
     set c [expr {1.02e-6 / (log(10) * 50e3)}]
@@ -78,6 +89,11 @@ test bias-fixture-settle-past {t_bias just over 1 us} -body {
 test bias-fixture-vmid-past {VMID time constant just over 100 ns} -body {
     set f [fixture_run vmid_past 1.8 {c_vmid 2.04p}]
     list [near [figure $f t_vmid_ns] 102.0 0.01] [expr {[figure $f t_vmid_ns] > 100.0}]
+} -result {1 1}
+
+test bias-fixture-vmid-dead {a VMID that never comes up reads as the whole run} -body {
+    set f [fixture_run vmid_dead 1.8 {vmid_base 0 vmid_slope 0}]
+    list [near [figure $f t_vmid_ns] 6999.5 0.001] [expr {[figure $f t_vmid_ns] > 100.0}]
 } -result {1 1}
 
 test bias-fixture-current-past {tail current just outside 20 to 80 uA} -body {
@@ -115,6 +131,11 @@ test bias-missing-figure {a figure the run did not print is an error} -body {
     set deck [apasizer::ngspice::assemble [fixture_header 1.8 {}] [list $fixture] $bench]
     apasizer::ngspice::run test_bias_missing $deck {ibias_ua no_such_figure}
 } -returnCodes error -match glob -result {*no value for no_such_figure*}
+
+test bias-missing-ratio {the bench no longer prints the VMID/VDD ratio} -body {
+    set deck [apasizer::ngspice::assemble [fixture_header 1.8 {}] [list $fixture] $bench]
+    apasizer::ngspice::run test_bias_missing_ratio $deck {dvmid_mv vmid_ratio}
+} -returnCodes error -match glob -result {*no value for vmid_ratio*}
 
 test bias-garbled-line {a figure line that is not a number is an error} -body {
     apasizer::ngspice::parse "ibias_ua = 39.7\nt_bias_us = 0.1.2\n"

@@ -60,6 +60,7 @@ test headroom-cgm-ss-cold {cgm_bias saturation margins at ss, -40 C, 1.62 V} -bo
     set paths [dict create \
         M1 m.xdut.xm1.msky130_fd_pr__nfet_01v8 M2 m.xdut.xm2.msky130_fd_pr__nfet_01v8 \
         M3 m.xdut.xm3.msky130_fd_pr__pfet_01v8 M4 m.xdut.xm4.msky130_fd_pr__pfet_01v8 \
+        MR m.xdut.xmr.msky130_fd_pr__pfet_01v8 MRD m.xdut.xmrd.msky130_fd_pr__nfet_01v8 \
         MS1 m.xdut.xms1.msky130_fd_pr__pfet_01v8 TAIL m.xtail.msky130_fd_pr__nfet_01v8]
     set f [apasizer::headroom::operating_point test_headroom_cgm $ss_cold $schematic {
         "XDUT VDD VSS VDD NBIAS PBIAS VMID cgm_bias"

@@ -13,7 +13,7 @@ again later.
 | EN | input | high runs the cell, low turns every branch off |
 | NBIAS | output | gate line of the NMOS mirrors (OTA tail, buffer, replica sinks) |
 | PBIAS | output | gate line of the PMOS mirrors |
-| VMID | output | VDD/2, drives gates only |
+| VMID | output | mid-rail reference, one input-pair VGS plus a PTAT drop (about 0.77 V at tt), for gates |
 
 ## Circuit
 
@@ -26,21 +26,30 @@ isolated p-well over deep n-well. The branch current is therefore
 
 and an NMOS at M1's current density and length has gm = I / (n UT) = ln K / Rb.
 
-The start-up sense device MS2 mirrors NBIAS against the weak pull-up MS1 (0.42/16). While the loop
-sits in its zero state NBIAS is at VSS, SU rises and MS3 pulls PBIAS down, which turns on M3 and M4,
-and M4 lifts NBIAS. Once the loop runs, MS2 sinks several times MS1's current, SU falls to a few mV and
-MS3 is off. MS3 pulls from PBIAS to VSS rather than into NBIAS because M3's and M1's gate-source
-voltages add up to 1.89 V at ss, -40 C, more than the 1.62 V supply, and an injector between the two
-diodes did not start the cell there.
+VMID is made the way the OTA sees it. MR, a copy of M4 on PBIAS, drives the branch current into four
+res_xhigh_po_2p85 segments in series (RR1 to RR4, each 2.85 x 6.3 um like the two of Rb) and MRD, a
+diode-connected copy of M1 with its body on VSS. VMID is the top of that stack, so it is one
+input-pair VGS plus a drop of 4 I R_seg = 2 I Rb. With I = n UT ln K / Rb the drop is 2 n UT ln K, a
+PTAT voltage of about 0.15 V at 27 C in weak inversion, and the OTA tail sees that drop as its
+drain-source voltage. Neither term depends on VDD, so VMID only follows the bias current's own supply
+spread (about 4% over 1.62 to 1.98 V), which moves it by about 10 mV where a VDD/2 divider would move
+180 mV. A 22 x 22 um cap_mim_m3_1 decouples VMID to VSS, and the branch draws the bias current (about
+10 uA at tt).
 
-The mid-rail reference is eight res_xhigh_po segments (1.41 um wide, 17.5 um long) between a PMOS
-switch at the top and an NMOS switch at the bottom, with VMID in the middle and a 22 x 22 um
-cap_mim_m3_1 from VMID to VSS. Each half is about 100 kOhm, so the divider draws about 9 uA and the
-time constant is about 50 kOhm x 0.98 pF = 49 ns at 27 C. The bias bench reads 55 to 56 ns from EN to 63.2% of
-the final VMID on the extracted layout, which adds the switches and the wiring capacitance.
+VMID cannot rise before the loop runs, so its settling time is mostly the start-up time. The start-up
+sense device MS2 mirrors NBIAS against the pull-up MS1 (0.42/4). While the loop sits in its zero state
+NBIAS is at VSS, SU rises and MS3 pulls PBIAS down, which turns on M3, M4 and MR, and M4 lifts NBIAS.
+Once the loop runs, MS2 (sized like M1) sinks several times MS1's current, SU falls to a few mV and
+MS3 is off. MS1 is short and MS3 is 2 um wide because a 0.42/16 pull-up and a 0.42/1 injector need 210
+to 245 ns from EN to 63.2% of VMID at ss, even with an 8 x 8 um MIM (a trial on this layout's
+extracted netlist with the three start-up devices set back, not kept in the tree). MS2 is as large as
+M1 because a stronger MS1 against a 20/1 MS2 held SU up at ff and fs, -40 C, 1.98 V, where MS3 then
+kept injecting into PBIAS. MS3 pulls from PBIAS to VSS rather than into NBIAS because M3's and M1's
+gate-source voltages add up to 1.89 V at ss, -40 C, more than the 1.62 V supply, and an injector
+between the two diodes did not start the cell there.
 
-EN low drives ENB high through the inverter MEP/MEN. PBIAS is pulled to VDD (MPD), NBIAS to VSS
-(MND), SU to VSS (MS4), MS1 turns off, both divider switches open and MVD pulls VMID to VSS.
+EN low drives ENB high through the inverter MEP/MEN. PBIAS is pulled to VDD (MPD), which also turns MR
+off, NBIAS is pulled to VSS (MND), SU to VSS (MS4), MS1 turns off and MVD pulls VMID to VSS.
 
 ## Sizes
 
@@ -51,16 +60,16 @@ EN low drives ENB high through the inverter MEP/MEN. PBIAS is pulled to VDD (MPD
 | M3 | pfet_01v8 | 24 / 2 | 4 | PBIAS PBIAS VDD VDD |
 | M4 | pfet_01v8 | 24 / 2 | 4 | NBIAS PBIAS VDD VDD |
 | Rb | res_xhigh_po_2p85 | 2 segments of 2.85 x 6.3 | | NR to VSS |
-| MS1 | pfet_01v8 | 0.42 / 16 | 1 | SU ENB VDD VDD |
-| MS2 | nfet_01v8 | 20 / 1 | 4 | SU NBIAS VSS VSS |
-| MS3 | nfet_01v8 | 0.42 / 1 | 1 | PBIAS SU VSS VSS |
+| MR | pfet_01v8 | 24 / 2 | 4 | VMID PBIAS VDD VDD |
+| RR1 to RR4 | res_xhigh_po_2p85 | 4 segments of 2.85 x 6.3 | | VMID to VP |
+| MRD | nfet_01v8 | 40 / 1 | 8 | VP VP VSS VSS |
+| MS1 | pfet_01v8 | 0.42 / 4 | 1 | SU ENB VDD VDD |
+| MS2 | nfet_01v8 | 40 / 1 | 8 | SU NBIAS VSS VSS |
+| MS3 | nfet_01v8 | 2 / 1 | 1 | PBIAS SU VSS VSS |
 | MS4 | nfet_01v8 | 0.5 / 0.15 | 1 | SU ENB VSS VSS |
 | MEP, MEN | pfet, nfet | 1 / 0.15, 0.5 / 0.15 | 1 | inverter EN to ENB |
 | MPD | pfet_01v8 | 1 / 0.15 | 1 | PBIAS EN VDD VDD |
 | MND | nfet_01v8 | 1 / 0.15 | 1 | NBIAS ENB VSS VSS |
-| MDP | pfet_01v8 | 8 / 0.15 | 2 | RT ENB VDD VDD |
-| RD1 to RD8 | res_xhigh_po_1p41 | 8 segments of 1.41 x 17.5 | | RT to RB, VMID after RD4 |
-| MDN | nfet_01v8 | 4 / 0.15 | 1 | RB EN VSS VSS |
 | MVD | nfet_01v8 | 0.5 / 0.15 | 1 | VMID ENB VSS VSS |
 | CM | cap_mim_m3_1 | 22 x 22 | | VMID (top) to VSS |
 
@@ -82,6 +91,20 @@ moderate inversion (gm/ID of about 21 /V against 27 /V in weak inversion), which
 difference beyond n UT ln K. The test bias-hand-tt holds the simulated value within 25% of the hand
 value, which catches a factor of 2.
 
+## VMID by hand
+
+An operating point of the schematic at tt with the bias bench's tail load (build/runs/helperA_vmid_op_tt)
+gives MRD a gate-source voltage of 0.5843 V at 10.02 uA. One segment is 2 kOhm/sq x 6.3 / 2.85 =
+4421 Ohm, so
+
+    VMID = 0.5843 V + 4 x 4421 Ohm x 10.02 uA = 0.5843 V + 0.1772 V = 0.7615 V
+
+The same operating point gives VMID = 0.7670 V, 5.5 mV (0.7%) above the hand value. The difference is
+the segments' contact ends, which the kit's model adds to the body: (VMID - VP) / 4I reads 4555 Ohm per
+segment, and with that value the sum is 0.7668 V. The drop of 0.18 V is 18% above the weak-inversion
+2 n UT ln K = 0.155 V, because the current is 14% above its hand value (see above) and each segment
+reads 3.5% more than the 27 C figure of the body alone.
+
 ## Headroom at ss, -40 C, 1.62 V
 
 <!-- headroom: generated by scripts/cgm_headroom.tcl, do not edit by hand -->
@@ -97,18 +120,18 @@ triode or off, so their margin is listed but not judged.
 | M2 | degenerated, M2 | 8.04 | 0.566 | 0.665 | 0.292 | 0.033 | 260 | yes |
 | M3 | mirror diode | 8.04 | 1.254 | 1.154 | 1.254 | 0.116 | 1138 | yes |
 | M4 | mirror output | 8.01 | 1.254 | 1.154 | 0.981 | 0.116 | 865 | yes |
-| MS1 | start-up pull-up | 0.39 | 1.620 | 0.931 | 1.616 | 0.529 | 1087 | yes |
+| MR | replica mirror output | 7.99 | 1.254 | 1.154 | 0.836 | 0.116 | 719 | yes |
+| MRD | replica diode | 7.99 | 0.639 | 0.665 | 0.639 | 0.044 | 594 | yes |
+| MS1 | start-up pull-up | 1.58 | 1.619 | 1.008 | 1.611 | 0.513 | 1097 | yes |
 | TAIL | bench tail load | 31.28 | 0.639 | 0.665 | 0.500 | 0.045 | 455 | yes |
-| MS2 | start-up sense | 0.39 | 0.639 | 0.665 | 0.003 | 0.044 | -41 | no |
-| MS3 | start-up injector | 0.00 | 0.003 | 0.662 | 0.366 | 0.038 | 327 | no |
-| MS4 | start-up clamp | 0.00 | 0.000 | 0.856 | 0.003 | 0.034 | -30 | no |
+| MS2 | start-up sense | 1.58 | 0.639 | 0.665 | 0.007 | 0.045 | -38 | no |
+| MS3 | start-up injector | 0.00 | 0.007 | 0.679 | 0.366 | 0.033 | 332 | no |
+| MS4 | start-up clamp | 0.00 | 0.000 | 0.856 | 0.007 | 0.034 | -27 | no |
 | MEP | enable inverter | 0.00 | -0.000 | 0.785 | 1.620 | 0.034 | 1586 | no |
 | MEN | enable inverter | 0.00 | 1.620 | 0.856 | 0.000 | 0.304 | -304 | no |
 | MPD | PBIAS pull-up | 0.00 | -0.000 | 0.819 | 1.254 | 0.034 | 1220 | no |
 | MND | NBIAS pull-down | 0.00 | 0.000 | 0.846 | 0.639 | 0.033 | 606 | no |
-| MDP | divider switch | 7.80 | 1.620 | 0.982 | 0.004 | 0.482 | -478 | no |
-| MDN | divider switch | 7.80 | 1.620 | 0.794 | 0.001 | 0.266 | -265 | no |
-| MVD | VMID pull-down | 0.00 | 0.000 | 0.855 | 0.809 | 0.034 | 775 | no |
+| MVD | VMID pull-down | 0.00 | 0.000 | 0.855 | 0.784 | 0.034 | 751 | no |
 
 Least margin among the judged devices: M2, 260 mV.
 Every judged device keeps at least 50 mV.
@@ -128,27 +151,33 @@ gate, source and drain sit on the body net of its well. There are no dummy rows 
 array, where the tap strips and the fence are.
 
 The PMOS mirror is above the array, eight fingers of 6/2 in the order M3 M3 M4 M4 M4 M4 M3 M3 with a
-dummy at each end, in an N-well that also holds MS1, MDP, MPD and MEP. The small NMOS devices form a
-row near the top on a VSS tap strip. Eight metal2 tracks between the rows carry EN, ENB, SU, NBIAS,
-PBIAS, RT, RB and VMID. The resistors are in the lower right, and the MIM capacitor lies over the right
-half of the M1/M2 array with its metal3 bottom plate on VSS. The ports are labelled on metal1 (VDD,
-VSS) and metal2 (EN, NBIAS, PBIAS, VMID) in the top cell.
+dummy at each end, in an N-well that also holds MS1, MR, MPD and MEP. MR is a group of its own to the
+right of MS1, four fingers of 6/2 between two dummies. The NMOS switches and start-up devices form a row
+near the top on a VSS tap strip, with MS2 as eight fingers of 5/1, and MRD ends that row. MRD is drawn
+like M1, eight fingers of 5/1 between two dummies with its drains strapped to its gate. Six metal2 tracks between the rows carry EN,
+ENB, SU, NBIAS, PBIAS and VMID. The resistors are in the lower right, where Rb's two segments and the
+replica's four sit in one row on one 3.33 um pitch, so all six see the same surroundings. The replica
+segments are joined as a meander with VMID at the top of the first and VP at the top of the last, which
+a metal3 column takes up to MRD. The MIM capacitor lies over the right half of the M1/M2 array with its
+metal3 bottom plate on VSS. The ports are labelled on metal1 (VDD, VSS) and metal2 (EN, NBIAS, PBIAS,
+VMID) in the top cell.
 
 ## Results at the signed-off corners
 
 <!-- corner figures: generated by scripts/cgm_results.tcl, do not edit by hand -->
 Generated by scripts/cgm_results.tcl from the bias bench logs of `signoff run signoff/vdiba_osc.toml`
-(the extracted layout, build/signoff/vdiba_osc/spec/bias/CORNER/run.log). t_bias is given after the
-EN step and after the 10 us supply ramp.
+(the extracted layout, build/signoff/vdiba_osc/spec/bias/CORNER/run.log). VMID is the bench's vmf,
+the mean over the last microsecond of the EN step at the corner's VDD, and dVMID is VMID at 1.98 V
+minus VMID at 1.62 V from the DC sweep. t_bias is given after the EN step and after the 10 us supply ramp.
 
-| Corner | ibias (uA) | spread (%) | IDD on (uA) | IDD off (uA) | t_vmid (ns) | VMID/VDD | t_bias EN, ramp (us) |
-|---|---|---|---|---|---|---|---|
-| tt | 39.7 | 4.11 | 29.4 | 0.001 | 55.4 | 0.4996 | 0.186, 0.000 |
-| ss_cold | 31.9 | 5.29 | 24.2 | 0.000 | 55.8 | 0.4993 | 0.276, 0.000 |
-| ss_hot | 52.0 | 3.31 | 33.9 | 0.019 | 55.7 | 0.4995 | 0.277, 0.000 |
-| ff_cold | 32.4 | 4.99 | 27.7 | 0.000 | 55.3 | 0.4996 | 0.110, 0.000 |
-| ff_hot | 52.2 | 3.20 | 37.3 | 0.992 | 55.1 | 0.4998 | 0.138, 0.000 |
-| ff_hot_low | 50.5 | 3.30 | 34.2 | 0.550 | 55.2 | 0.4997 | 0.182, 0.000 |
-| sf_hot_low | 50.0 | 3.34 | 33.9 | 0.041 | 55.5 | 0.4995 | 0.224, 0.000 |
-| fs_cold_high | 34.3 | 4.91 | 27.6 | 0.000 | 55.4 | 0.4997 | 0.129, 0.000 |
+| Corner | ibias (uA) | spread (%) | IDD on (uA) | IDD off (uA) | t_vmid (ns) | VMID (V) | dVMID (mV) | t_bias EN, ramp (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 39.7 | 4.11 | 33.0 | 0.000 | 43.2 | 0.767 | 9.6 | 0.085, 0.000 |
+| ss_cold | 31.9 | 5.29 | 25.6 | 0.000 | 70.3 | 0.785 | 9.9 | 0.131, 0.000 |
+| ss_hot | 52.0 | 3.31 | 40.3 | 0.004 | 69.5 | 0.784 | 10.0 | 0.118, 0.000 |
+| ff_cold | 32.4 | 4.99 | 30.3 | 0.000 | 26.1 | 0.763 | 9.8 | 0.047, 0.000 |
+| ff_hot | 52.2 | 3.20 | 44.3 | 0.007 | 32.5 | 0.760 | 9.9 | 0.084, 0.000 |
+| ff_hot_low | 50.5 | 3.30 | 40.8 | 0.007 | 53.5 | 0.750 | 9.9 | 0.102, 0.000 |
+| sf_hot_low | 50.0 | 3.34 | 40.3 | 0.008 | 62.8 | 0.738 | 10.0 | 0.113, 0.000 |
+| fs_cold_high | 34.3 | 4.91 | 30.3 | 0.000 | 28.8 | 0.808 | 9.7 | 0.050, 0.000 |
 <!-- end of generated corner figures -->
