@@ -4,6 +4,11 @@ nfet_01v8 {
     lengths {0.5 1 2 4}
     finger_widths {1 2 5}
 }
+# M6 and its replica when the vg6 headroom check fails
+nfet_01v8_lvt {
+    lengths {0.5 1 2 4}
+    finger_widths {1 2 5}
+}
 pfet_01v8 {
     lengths {0.5 1 2 4}
     finger_widths {1 2 5}

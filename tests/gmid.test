@@ -8,6 +8,7 @@ package require apasizer
 source [file join $root tests helpers.tcl]
 
 set tables [file join $root build gmid]
+set devices {nfet_01v8 nfet_01v8_lvt pfet_01v8}
 set synthetic [file join $root tests cases gmid_synthetic.tsv]
 set scratch [file join $root build tests gmid]
 file delete -force $scratch
@@ -66,7 +67,7 @@ proc direct_deck {device points} {
 }
 
 set direct [dict create]
-foreach device {nfet_01v8 pfet_01v8} {
+foreach device $devices {
     set lengths [dict get [apasizer::gmid::units] $device lengths]
     set points {}
     set found {}
@@ -94,7 +95,7 @@ proc direct_figure {device name index} {
     return [lindex [dict get $figures $name] $index]
 }
 
-foreach device {nfet_01v8 pfet_01v8} {
+foreach device $devices {
     set index 0
     foreach length [dict get [apasizer::gmid::units] $device lengths] {
         set number [expr {$index + 1}]
@@ -147,7 +148,7 @@ proc weak_inversion {table key} {
     return [list $n [lindex $ratio $middle] [expr {1 / ($n * $thermal)}]]
 }
 
-foreach device {nfet_01v8 pfet_01v8} {
+foreach device $devices {
     foreach corner {tt ss ff sf fs} {
         foreach temp {-40 27 125} {
             test gmid-weak-$device-$corner-$temp "weak-inversion gm/ID within 10% of 1/(n UT)" -body {
@@ -168,7 +169,7 @@ foreach device {nfet_01v8 pfet_01v8} {
 
 # The table's temperature shows in VTH, which falls by 0.3 to 3 mV/K, and in the NMOS
 # slope factor, which stays within 10% from -40 to 125 C
-foreach device {nfet_01v8 pfet_01v8} {
+foreach device $devices {
     foreach corner {tt ss ff sf fs} {
         test gmid-temperature-$device-$corner "VTH falls with the table's temperature" -body {
             set misses {}
@@ -180,7 +181,7 @@ foreach device {nfet_01v8 pfet_01v8} {
                 if {$fall < 0.3 || $fall > 3} {
                     lappend misses [list $key $fall]
                 }
-                if {$device eq "nfet_01v8"} {
+                if {[string match nfet_* $device]} {
                     set n_cold [lindex [weak_inversion $cold $key] 0]
                     set n_hot [lindex [weak_inversion $hot $key] 0]
                     if {![near $n_hot $n_cold 0.10]} {
@@ -209,7 +210,7 @@ proc current_threshold {curve length} {
     error "the current never reaches $target A/um"
 }
 
-foreach device {nfet_01v8 pfet_01v8} {
+foreach device $devices {
     test gmid-threshold-$device "VTH within 0.1 V of the constant-current threshold in every table" -body {
         set misses {}
         foreach corner {tt ss ff sf fs} {
@@ -235,19 +236,40 @@ test gmid-header {the first line names the generator and the ngspice version} -b
     regexp {written by bin/apasizer gmid \(lib/apasizer/gmid.tcl\) with ngspice-[0-9]+} $first
 } -result 1
 
-test gmid-every-table {make built one table for each device, corner and temperature} -body {
+test gmid-every-table {make built one table for each of 3 devices, 5 corners and 3 temperatures} -body {
     set missing {}
-    foreach device {nfet_01v8 pfet_01v8} {
-        foreach corner {tt ss ff sf fs} {
-            foreach temp {-40 27 125} {
+    set count 0
+    foreach device $apasizer::gmid::devices {
+        foreach corner $apasizer::gmid::corners {
+            foreach temp $apasizer::gmid::temperatures {
                 set path [apasizer::gmid::table_path $tables $device $corner $temp]
                 if {[catch {apasizer::gmid::read_table $path} message]} {
                     lappend missing $message
+                } else {
+                    incr count
                 }
             }
         }
     }
-    set missing
+    list [lsort $apasizer::gmid::devices] $count $missing
+} -result {{nfet_01v8 nfet_01v8_lvt pfet_01v8} 45 {}}
+
+# The lvt tables must hold the lvt model, not a second copy of nfet_01v8
+test gmid-lvt-threshold {nfet_01v8_lvt's VTH is 0.05 to 0.15 V under nfet_01v8's in every table and curve} -body {
+    set misses {}
+    foreach corner {tt ss ff sf fs} {
+        foreach temp {-40 27 125} {
+            set regular [apasizer::gmid::read_table [apasizer::gmid::table_path $tables nfet_01v8 $corner $temp]]
+            set low [apasizer::gmid::read_table [apasizer::gmid::table_path $tables nfet_01v8_lvt $corner $temp]]
+            dict for {key curve} [dict get $regular curves] {
+                set shift [expr {[lindex [dict get $curve vth] 0] - [lindex [dict get $low curves $key vth] 0]}]
+                if {$shift < 0.05 || $shift > 0.15} {
+                    lappend misses [list $corner $temp $key $shift]
+                }
+            }
+        }
+    }
+    set misses
 } -result {}
 
 # lookup ends, on the real table: the peak of gm/ID and its value at the top of the sweep

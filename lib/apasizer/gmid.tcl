@@ -2,7 +2,7 @@
 
 namespace eval ::apasizer::gmid {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable devices {nfet_01v8 pfet_01v8}
+    variable devices {nfet_01v8 nfet_01v8_lvt pfet_01v8}
     variable corners {tt ss ff sf fs}
     variable temperatures {-40 27 125}
     variable vds 0.9

@@ -1,11 +1,13 @@
 # gm/ID tables
 
-The sizing picks every transistor from gm/ID tables of nfet_01v8 and pfet_01v8. Each table is one VGS
-sweep of the kit's models at VDS = 0.9 V with the body tied to the source, for one device, process
-corner and temperature, over every gate length and finger width of the unit library
-(design/units.tcl: lengths 0.5, 1, 2 and 4 um, finger widths 1, 2 and 5 um, one finger each).
-There are 30 tables, for tt, ss, ff, sf and fs at -40, 27 and 125 C, in
-build/gmid/DEVICE_CORNER_TEMP.tsv (for example build/gmid/pfet_01v8_ss_-40.tsv).
+The sizing picks every transistor from gm/ID tables of nfet_01v8 and pfet_01v8, and M6 and its
+replica from tables of nfet_01v8_lvt when the `vg6` headroom check fails with nfet_01v8. Each table
+is one VGS sweep of the kit's models at VDS = 0.9 V with the body tied to the source, for one device,
+process corner and temperature, over every gate length and finger width of the unit library
+(design/units.tcl: lengths 0.5, 1, 2 and 4 um, finger widths 1, 2 and 5 um, one finger each). The
+kit has models at every one of these sizes for all three devices. There are 45 tables, for tt, ss,
+ff, sf and fs at -40, 27 and 125 C, in build/gmid/DEVICE_CORNER_TEMP.tsv (for example
+build/gmid/pfet_01v8_ss_-40.tsv).
 
 ## Building them
 
@@ -17,7 +19,8 @@ The command behind both is
 which writes every table of build/gmid. `--devices`, `--corners` and `--temps` take lists to build a
 subset, `--out` names another folder and `--jobs` limits the parallel runs. The sweeps run in
 build/runs/gmid_DEVICE_CORNER_TEMP, one ngspice process and one thread each, as many at a time as the
-machine has cores. A full build took 64 s with two cores and 27 s with eight on this machine.
+machine has cores. A full build of the 45 tables took 108 s under `taskset -c 0,1 make gmid` (two
+cores) on this machine.
 
 Each sweep deck writes one column file per curve with `wrdata`, and prints the number of sweep
 points as a `name = value` line. The reader refuses a non-zero exit, a missing point count, a
@@ -68,6 +71,22 @@ at W = 5 um with L = 2 or 4 um, and at 125 C there is none. A gm/ID inside a hum
 one VGS, with current densities up to ten times apart, so the lookup refuses it with the VGS values
 it found rather than choose one. The sizing must pick a gm/ID outside the hump, or another width.
 
+## nfet_01v8_lvt against nfet_01v8
+
+The lvt device has the same lengths and finger widths as nfet_01v8, and its threshold is about
+0.1 V lower. Over every corner, temperature and curve of the tables, its VTH lies 0.068 to 0.130 V
+under that of nfet_01v8. At W = 2 um, tt and 27 C the tables give, at gm/ID = 12,
+
+| L (um) | VTH nfet_01v8 (V) | VTH nfet_01v8_lvt (V) | VGS nfet_01v8 (V) | VGS nfet_01v8_lvt (V) |
+|---|---|---|---|---|
+| 0.5 | 0.633 | 0.522 | 0.767 | 0.659 |
+| 1 | 0.605 | 0.489 | 0.730 | 0.621 |
+| 2 | 0.558 | 0.464 | 0.713 | 0.596 |
+| 4 | 0.543 | 0.446 | 0.701 | 0.582 |
+
+so moving M6 and its replica to the lvt device buys 0.11 to 0.12 V of `vg6` headroom at a fixed
+gm/ID.
+
 ## How the tables are checked
 
 tests/gmid.test runs with `make test`. It compares the tables with a second simulation, with hand
@@ -81,14 +100,17 @@ values and with made-up tables.
 | weak-inversion gm/ID | in every table and curve, 0.2 V below VTH, against 1/(n UT), with n from the table's own slope of ln(ID) between 0.25 and 0.15 V below VTH and UT at the table's temperature | 10% |
 | temperature | VTH falls by 0.3 to 3 mV/K from -40 to 125 C in every curve, and the NMOS slope factor n stays within 10% over the same span | as stated |
 | vth | in every table and curve, against the constant-current threshold (ID = 0.1 uA W/L) | 0.1 V |
+| lvt threshold | in every table and curve, VTH of nfet_01v8 minus that of nfet_01v8_lvt | 0.05 to 0.15 V |
 
-In the last `make test` run (build/runs/gmid_direct_nfet_01v8 and gmid_direct_pfet_01v8) the direct
-operating points gave gm/ID from 11.9991 to 11.9999 and matched id_per_w within 0.02%. gds_id was
-within 0.6%, cgg_per_w within 0.4% and cgd_per_w within 0.1%. Over every curve of the 30 tables, the
-NMOS has n from 1.42 to 1.62 in weak inversion, nearly the same at every temperature, and its gm/ID
-matches 1/(n UT) within 0.7%. The PMOS has n from 1.72 at 125 C to 2.40 at -40 C there, because the
-point lies in or near its hump, and its gm/ID matches 1/(n UT) within 1.2%. VTH lies between 0.001
-and 0.077 V above the constant-current threshold.
+The direct check runs for all three devices. In the last run of `tclsh tests/gmid.test`
+(build/runs/gmid_direct_nfet_01v8, gmid_direct_nfet_01v8_lvt and gmid_direct_pfet_01v8) the direct
+operating points gave gm/ID from 11.9990 to 11.9999 and matched id_per_w within 0.03%. gds_id was
+within 0.6%, cgg_per_w within 0.4% and cgd_per_w within 0.1%. Over every curve of the 45 tables,
+nfet_01v8 has n from 1.42 to 1.62 in weak inversion and nfet_01v8_lvt from 1.24 to 1.47, nearly the
+same at every temperature, and their gm/ID matches 1/(n UT) within 0.7% and 0.8%. The PMOS has n
+from 1.71 at 125 C to 2.40 at -40 C there, because the point lies in or near its hump, and its gm/ID
+matches 1/(n UT) within 1.2%. VTH lies between 0.001 V under and 0.077 V above the constant-current
+threshold.
 
 The lookup is also tested on tests/cases/gmid_synthetic.tsv, a table of made-up rows. The tests cover
 a value half-way between two rows whose columns rise and fall, the same rows written with VGS
@@ -115,6 +137,16 @@ nfet_01v8:
 | 15 | 2.807 (0.717) | 1.449 (0.680) | 0.7922 (0.667) | 0.3982 (0.656) |
 | 10 | 8.435 (0.807) | 4.418 (0.771) | 2.216 (0.751) | 1.11 (0.739) |
 | 5 | 31.04 (0.994) | 16.84 (0.962) | 8.087 (0.936) | 4.042 (0.924) |
+
+nfet_01v8_lvt:
+
+| gm/ID (1/V) | L = 0.5 um | L = 1 um | L = 2 um | L = 4 um |
+|---|---|---|---|---|
+| 25 | 0.03298 (0.393) | 0.03807 (0.393) | 0.02973 (0.391) | 0.01537 (0.381) |
+| 20 | 0.8202 (0.534) | 0.4083 (0.498) | 0.2166 (0.479) | 0.1129 (0.469) |
+| 15 | 3.201 (0.612) | 1.507 (0.573) | 0.732 (0.548) | 0.3643 (0.536) |
+| 10 | 9.175 (0.697) | 4.427 (0.660) | 2.138 (0.635) | 1.043 (0.621) |
+| 5 | 32.81 (0.881) | 17.33 (0.856) | 8.756 (0.838) | 4.293 (0.824) |
 
 pfet_01v8:
 
