@@ -3,9 +3,9 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all layout gmid test signoff clean
+.PHONY: all layout gmid size doc install-size test signoff clean
 
-all: layout gmid
+all: layout gmid size doc
 
 layout: build/layout/cgm_bias.gds
 
@@ -23,7 +23,29 @@ build/gmid/done: bin/apasizer lib/apasizer/gmid.tcl lib/apasizer/ngspice.tcl des
 	bin/apasizer gmid --kit $(PDK)
 	touch build/gmid/done
 
-test: gmid
+# The sizing is built into build/; install-size copies it over the committed files, which
+# signoff's rebuilt check holds to the ones just built.
+SIZING_SOURCES := bin/apasizer lib/apasizer/size.tcl lib/apasizer/equation.tcl lib/apasizer/netlist.tcl \
+	lib/apasizer/wave.tcl lib/apasizer/ngspice.tcl lib/apasizer/headroom.tcl netlist/cgm_bias.spice \
+	design/units.tcl design/passive_units.tcl signoff/vdiba_osc.limits.toml build/gmid/done
+
+size: build/size/vdiba_osc.size build/netlist/vdiba_osc.spice
+
+build/size/vdiba_osc.size: $(SIZING_SOURCES)
+	bin/apasizer size --freq 10e6 --out build/size/vdiba_osc.size --report build/size/report.tcl
+
+build/netlist/vdiba_osc.spice: build/size/vdiba_osc.size lib/apasizer/netlist.tcl
+	mkdir -p build/netlist
+	bin/apasizer netlist --size build/size/vdiba_osc.size --out build/netlist/vdiba_osc.spice
+
+doc: build/size/vdiba_osc.size scripts/vdiba_report.tcl
+	tclsh scripts/vdiba_report.tcl build/size/report.tcl doc/vdiba_osc.md
+
+install-size: size
+	cp build/size/vdiba_osc.size design/vdiba_osc.size
+	cp build/netlist/vdiba_osc.spice netlist/vdiba_osc.spice
+
+test: gmid size
 	tclsh tests/run.tcl
 
 signoff: all

@@ -9,7 +9,8 @@ nfet_01v8_lvt {
     lengths {0.5 1 2 4}
     finger_widths {1 2 5}
 }
+# 6 um fingers copy the bias cell's PMOS mirror (M3, M4) finger for finger
 pfet_01v8 {
     lengths {0.5 1 2 4}
-    finger_widths {1 2 5}
+    finger_widths {1 2 5 6}
 }

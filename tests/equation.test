@@ -191,6 +191,35 @@ test equation-stable-negative-coefficient {a negative coefficient is unstable wh
         [apasizer::equation::is_stable {6.0 2.0 3.0 -1.0}]
 } -result {1 0 0 0 0}
 
+# A negative a3 from an inductive cw puts a real root in the right half plane. It is ignored only
+# when it lies at least far_root times the pair's size out, which for the pair -1 +- 2j is 10 sqrt(5).
+proc with_real_root {root {pair {5.0 2.0 1.0}}} {
+    apasizer::equation::poly_mul $pair [list $root -1.0]
+}
+
+test equation-stable-far-root {a far real root is ignored, a near one is not} -body {
+    set size [expr {sqrt(5.0)}]
+    list [apasizer::equation::is_stable [with_real_root 100.0]] \
+        [apasizer::equation::is_stable [with_real_root 5.0]] \
+        [apasizer::equation::is_stable [with_real_root [expr {10.01 * $size}]]] \
+        [apasizer::equation::is_stable [with_real_root [expr {9.99 * $size}]]]
+} -result {1 0 1 0}
+
+test equation-stable-far-root-coefficients {the cubics have a3 below zero and a0 above} -body {
+    lassign [with_real_root 100.0] a0 a1 a2 a3
+    list $a0 $a1 $a2 $a3
+} -result {500.0 195.0 98.0 -1.0}
+
+test equation-stable-far-root-pair {beside a far root the pair decides, on the axis unstable} -body {
+    list [apasizer::equation::is_stable [with_real_root 100.0 {4.01 -0.2 1.0}]] \
+        [apasizer::equation::is_stable [with_real_root 100.0 {4.0 0.0 1.0}]] \
+        [apasizer::equation::is_stable [with_real_root 100.0 {4.0001 0.02 1.0}]]
+} -result {0 0 1}
+
+test equation-stable-far-root-sign {a negative a0 with a negative a3 keeps the coefficient rule} -body {
+    apasizer::equation::is_stable [apasizer::equation::poly_mul [with_real_root 100.0] {-1.0}]
+} -result 0
+
 # roots
 
 proc sorted_roots {coefficients} {
@@ -251,8 +280,77 @@ test equation-garbled-values {trailing units and garbage are refused} -body {
 
 test equation-zero-nonideal-allowed {ro, go and the parasitics may be zero, not negative} -body {
     list [catch {apasizer::equation::read_options {--c1 1p --c2 1p --r1 1k --r2 1k --gm 1m --ro 0}}] \
-        [catch {apasizer::equation::read_options {--c1 1p --c2 1p --r1 1k --r2 1k --gm 1m --cw -1f}}]
+        [catch {apasizer::equation::read_options {--c1 1p --c2 1p --r1 1k --r2 1k --gm 1m --ca -1f}}]
 } -result {0 1}
+
+set fitted {tau 1.1e-9 cm 40e-15 gao -40e-6 gzo 3.5e-6}
+set fitted_command {--tau 1.1n --cm 40f --gao -40u --gzo 3.5u}
+
+test equation-fitted-options {the four fitted terms parse, signed where they may be} -body {
+    set values [apasizer::equation::read_options [concat $paper_command $fitted_command]]
+    lmap name {tau cm gao gzo} {format %.3g [dict get $values $name]}
+} -result {1.1e-09 4e-14 -4e-05 3.5e-06}
+
+test equation-fitted-defaults {the four fitted terms default to zero} -body {
+    set values [apasizer::equation::read_options $paper_command]
+    lmap name {tau cm gao gzo} {dict get $values $name}
+} -result {0.0 0.0 0.0 0.0}
+
+test equation-negative-capacitance {cm, ca and cz refuse a negative value, cw takes one} -body {
+    lmap option {--cm --ca --cz --cw} {
+        set zero [catch {apasizer::equation::read_options [concat $paper_command $option 0]}]
+        set negative [catch {apasizer::equation::read_options [concat $paper_command $option -1e-18]}]
+        list $zero $negative
+    }
+} -result {{0 1} {0 1} {0 1} {0 0}}
+
+test equation-negative-cm-dict {a values dict with a negative cm is refused too} -body {
+    apasizer::equation::coefficients [circuit $unequal $nonideal {cm -1e-15}]
+} -returnCodes error -result {cm must not be negative, not -1e-15}
+
+test equation-garbled-fitted {a fitted term that is no number is refused} -body {
+    apasizer::equation::coefficients [circuit $unequal $nonideal {gao abc}]
+} -returnCodes error -result {gao is not a number: 'abc'}
+
+test equation-fitted-absent {a dict without the fitted terms equals one with them at zero} -body {
+    set zero {tau 0.0 cm 0.0 gao 0.0 gzo 0.0}
+    set without [apasizer::equation::coefficients [circuit $unequal $nonideal]]
+    set with [apasizer::equation::coefficients [circuit $unequal $nonideal $zero]]
+    list [expr {$without eq $with}] [dict exists [circuit $unequal $nonideal] tau]
+} -result {1 0}
+
+test equation-fitted-applied {each fitted term on its own moves a1} -body {
+    set plain [lindex [apasizer::equation::coefficients [circuit $unequal $nonideal]] 1]
+    lmap {name value} $fitted {
+        set a1 [lindex [apasizer::equation::coefficients [circuit $unequal $nonideal [list $name $value]]] 1]
+        expr {abs($a1 - $plain) > 1e-3 * abs($plain)}
+    }
+} -result {1 1 1 1}
+
+# The old rule judged every cubic with a3 < 0 unstable, so this circuit had no gm boundary. The
+# figures are those of a numpy solve of the nodal equations on the imaginary axis.
+test equation-negative-cw-boundary {a negative cw alone still gives one gm boundary and frequency} -body {
+    set values [circuit $unequal $nonideal {cw -10e-15}]
+    lassign [apasizer::equation::coefficients $values] a0 a1 a2 a3
+    set f [apasizer::equation::solve $values]
+    list [expr {$a3 < 0}] [format %.4g [figure $f gm_boundary_us]] [format %.4g [figure $f f_running_mhz]]
+} -result {1 210.1 6.835}
+
+# Tcl divides integers as integers, so a dict value such as ro 1500 must still be read as a double.
+test equation-integer-values {integer values give the same coefficients as doubles} -body {
+    set doubles [circuit $unequal $nonideal]
+    set integers [dict replace $doubles r1 9000 r2 60000 ro 1500]
+    set results {}
+    foreach mine [apasizer::equation::coefficients $integers] \
+            expected [apasizer::equation::coefficients $doubles] {
+        lappend results [near $mine $expected 1e-12]
+    }
+    set results
+} -result {1 1 1 1}
+
+test equation-command-fitted {the command takes the fitted terms} -body {
+    lindex [command equation {*}$paper_command {*}$fitted_command] 0
+} -result 0
 
 # the command's exit status
 

@@ -3,12 +3,20 @@
 namespace eval ::apasizer::equation {
     variable pi [expr {acos(-1.0)}]
     variable required {c1 c2 r1 r2 gm}
-    variable defaults {beta 1.0 ro 0.0 go 0.0 ca 0.0 cz 0.0 cw 0.0}
+    variable defaults {beta 1.0 ro 0.0 go 0.0 ca 0.0 cz 0.0 cw 0.0 tau 0.0 cm 0.0 gao 0.0 gzo 0.0}
+
+    # fitted terms of the transistor circuit: zero when absent, and the delay and leaks are signed.
+    # cw is signed too, because a source follower's fitted output can be inductive.
+    variable fitted {tau cm gao gzo}
+    variable signed {tau gao gzo cw}
 
     # boundary search: log-spaced scan, then bisection, both by count
     variable scan_points 181
     variable bisection_steps 100
     variable scan_range {r1 {1.0 1e9} gm {1e-9 1.0}}
+
+    # an inductive fit's extra real root is ignored this far beyond the others
+    variable far_root 10.0
 
     # growth side is read this far either side of a boundary
     variable side_step 0.01
@@ -64,22 +72,28 @@ proc ::apasizer::equation::read_options {arguments} {
 proc ::apasizer::equation::check_values {values} {
     variable required
     variable defaults
+    variable signed
+    variable fitted
     foreach name [concat $required [dict keys $defaults]] {
+        if {$name in $fitted && ![dict exists $values $name]} {
+            continue
+        }
         if {![dict exists $values $name]} {
             error "missing value $name"
         }
         set value [dict get $values $name]
+        if {![string is double -strict $value] || $value != $value} {
+            error "$name is not a number: '$value'"
+        }
         if {$name in $required || $name eq "beta"} {
             if {!($value > 0)} {
                 error "$name must be positive, not $value"
             }
-        } elseif {!($value >= 0)} {
+        } elseif {$name ni $signed && !($value >= 0)} {
             error "$name must not be negative, not $value"
         }
     }
 }
-
-# polynomials in s, as coefficient lists with the lowest power first
 
 proc ::apasizer::equation::poly_add {p q} {
     set sum {}
@@ -105,21 +119,33 @@ proc ::apasizer::equation::poly_mul {p q} {
 # Nodal matrix of z, a and out as polynomials in s. The rows are the current sums at z, a and out,
 # multiplied by R2, R1 and Ro. Scaling the out row by Ro keeps an ideal buffer (Ro = 0) finite, and
 # the determinant then has a0 = 1 + go R2 + beta gm R2, which is (2)'s normalisation.
+# The fitted transistor circuit adds four small terms: tau delays the OTA's gm (its mirror pole),
+# cm is the capacitance from z to out (M5's gate-drain), gao is the current the out node draws per
+# volt at a (through vmid and vg6) and gzo the current the z node draws per volt at out, both with
+# the sign of a nodal admittance.
 proc ::apasizer::equation::nodal_matrix {values} {
+    variable fitted
     check_values $values
+    foreach name $fitted {
+        if {![dict exists $values $name]} {
+            dict set values $name 0.0
+        }
+    }
+    # integers would divide as integers below
+    set values [dict map {name value} $values {expr {double($value)}}]
     dict with values {}
     set z_row [list \
-        [list [expr {1.0 + $go * $r2}] [expr {$r2 * ($c2 + $cz)}]] \
-        [list [expr {-$r2 * $gm}] [expr {-$r2 * $c2}]] \
-        {0.0}]
+        [list [expr {1.0 + $go * $r2}] [expr {$r2 * ($c2 + $cz + $cm)}]] \
+        [list [expr {-$r2 * $gm}] [expr {$r2 * ($gm * $tau - $c2)}]] \
+        [list [expr {$r2 * $gzo}] [expr {-$r2 * $cm}]]]
     set a_row [list \
         [list 0.0 [expr {-$r1 * $c2}]] \
         [list 1.0 [expr {$r1 * ($c1 + $ca + $c2)}]] \
         {-1.0}]
     set out_row [list \
-        [list [expr {double($beta)}]] \
-        [list [expr {-$ro / $r1}]] \
-        [list [expr {1.0 + $ro / $r1}] [expr {$ro * $cw}]]]
+        [list [expr {double($beta)}] [expr {-$ro * $cm}]] \
+        [list [expr {$ro * $gao - $ro / $r1}]] \
+        [list [expr {1.0 + $ro / $r1}] [expr {$ro * ($cw + $cm)}]]]
     return [list $z_row $a_row $out_row]
 }
 
@@ -158,15 +184,38 @@ proc ::apasizer::equation::hurwitz {coefficients} {
     return [expr {$a2 * $a1 - $a3 * $a0}]
 }
 
-# Routh-Hurwitz for degree 2 or 3: every coefficient up to the degree positive and a2 a1 - a3 a0 > 0
+# Routh-Hurwitz for degree 2 or 3: every coefficient up to the degree positive and a2 a1 - a3 a0 > 0.
+# A negative a3 comes from an inductive fitted buffer output (cw below zero). When its extra real root
+# lies more than ten times further out than the other two, where the fit no longer holds, only the
+# other two are judged.
 proc ::apasizer::equation::is_stable {coefficients} {
+    variable far_root
     set degree [expr {[lindex $coefficients 3] == 0.0 ? 2 : 3}]
+    if {$degree == 3 && [lindex $coefficients 3] < 0 && [lindex $coefficients 0] > 0} {
+        set sorted [lsort -decreasing -command [namespace current]::by_size [roots $coefficients]]
+        lassign [lindex $sorted 0] far_re far_im
+        set near [expr {hypot([lindex $sorted 1 0], [lindex $sorted 1 1])}]
+        if {$far_im == 0.0 && $far_re > $far_root * $near} {
+            foreach root [lrange $sorted 1 end] {
+                if {!([lindex $root 0] < 0)} {
+                    return 0
+                }
+            }
+            return 1
+        }
+    }
     foreach coefficient [lrange $coefficients 0 $degree] {
         if {!($coefficient > 0)} {
             return 0
         }
     }
     return [expr {[hurwitz $coefficients] > 0}]
+}
+
+proc ::apasizer::equation::by_size {first second} {
+    set a [expr {hypot([lindex $first 0], [lindex $first 1])}]
+    set b [expr {hypot([lindex $second 0], [lindex $second 1])}]
+    return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
 }
 
 # roots

@@ -65,25 +65,60 @@ OTA output conductance go at `z`, and parasitic capacitance at `a` (Ca, which ad
 (Cz) and at `out` (Cw, including the 0.2 pF load). The buffer is modelled as a source -beta V(z)
 behind Ro.
 
+The sizing fits four more small terms from an AC run of the transistor circuit. They default to
+zero, and a values dict may leave them out.
+
+| Term | Unit | Meaning |
+|---|---|---|
+| tau | s | delay of the OTA's transconductance, gm(s) = gm (1 - s tau) |
+| Cm | F | capacitance from `z` to `out` (M5's gate-drain) |
+| gao | S | current drawn from `out` per volt at `a` (through `vmid` and `vg6`) |
+| gzo | S | current drawn from `z` per volt at `out` |
+
+gao and gzo carry the sign of the fitted admittances y_outa and y_zout, which are the currents the
+probe sources deliver into the circuit. A positive gao therefore takes current out of node `out`,
+like a conductance would. The fit can also return a negative Cw, because a source follower's output
+looks inductive, so tau, gao, gzo and Cw may take either sign.
+
 We do not expand this by hand. The tool writes the nodal matrix of `z`, `a` and `out` with
 polynomials in s as entries and takes its determinant. Each row is a node's current sum, scaled so
 that an ideal buffer (Ro = 0) stays finite:
 
 | Row | V(z) | V(a) | V(out) |
 |---|---|---|---|
-| `z`, times R2 | 1 + go R2 + s R2 (C2 + Cz) | -R2 (gm + s C2) | 0 |
+| `z`, times R2 | 1 + go R2 + s R2 (C2 + Cz + Cm) | -R2 (gm (1 - s tau) + s C2) | R2 (gzo - s Cm) |
 | `a`, times R1 | -s R1 C2 | 1 + s R1 (C1 + Ca + C2) | -1 |
-| `out`, times Ro | beta | -Ro/R1 | 1 + Ro/R1 + s Ro Cw |
+| `out`, times Ro | beta - s Ro Cm | Ro gao - Ro/R1 | 1 + Ro/R1 + s Ro (Cw + Cm) |
 
-The determinant is a0 + a1 s + a2 s^2 + a3 s^3 with a0 = 1 + go R2 + beta gm R2. The cubic term is
-R1 R2 Ro Cw [(C2 + Cz)(C1 + Ca + C2) - C2^2], so the equation is second order unless both Ro and Cw
-are there. With beta = 1 and the other terms zero the determinant is (2) term by term. Without Cw it
+The determinant is a0 + a1 s + a2 s^2 + a3 s^3 with
+
+    a0 = (1 + go R2)(1 + Ro gao) + beta R2 (gm - gzo)
+
+which is 1 + go R2 + beta gm R2 without the fitted terms. The cubic term is
+
+    a3 = R1 R2 Ro [(Cw + Cm)((C2 + Cz + Cm)(C1 + Ca + C2) - C2^2 + gm tau C2) - Cm^2 (C1 + Ca + C2)]
+
+so the equation is second order unless Ro is there with Cw or Cm. With beta = 1 and the other terms zero the determinant is (2) term by term. Without Cw it
 is the second-order form of the architecture notes, with R1 + Ro in place of R1.
+
+The fitted terms are small but not negligible. At C1 = 0.82 pF, C2 = 4.9 pF, R1 = 8.3 kOhm,
+R2 = 62.6 kOhm, beta = 0.955, Ro = 472 Ohm, go = 5.2 uS, Ca = 0.24 pF and Cz = 0.11 pF, the terms
+tau = 1.1 ns, Cm = 40 fF, gao = -40 uS, gzo = 3.5 uS and Cw = -10 fF move gm* from 251.18 to
+241.13 uA/V and the running frequency from 11.352 to 9.718 MHz. Most of the frequency shift is the
+delay, which alone gives 10.140 MHz.
 
 For the cubic the circuit is stable when every coefficient is positive and a2 a1 - a3 a0 > 0
 (Routh-Hurwitz). The boundary is where a2 a1 - a3 a0 changes sign while the coefficients stay
 positive. A crossing where a0 or a2 changes sign instead is refused, because it is a real root
 moving, not an oscillation starting.
+
+A negative a3 comes from an inductive buffer output, where Cw + Cm is negative or too small to
+outweigh the Cm^2 term. With a0 > 0 the cubic then has a real root in the right
+half plane, because the product of the roots is -a0/a3. That root belongs to the inductive fit and
+lies where the fit no longer holds, so it is ignored when it is real and at least 10 times the size
+of the next largest root (`far_root`). The circuit is then judged by the other two roots alone. A
+nearer real root keeps the coefficient rule, which calls the circuit unstable. For example, the
+cubic with roots -1 +- 2j and +100 is stable, and the one with roots -1 +- 2j and +5 is not.
 
 ## The running frequency
 
@@ -99,12 +134,14 @@ cross-checks below). The bias gm sets the margin gm/gm* and the amplitude, but h
 
 ## The command
 
-    bin/apasizer equation --c1 C --c2 C --r1 R --r2 R --gm GM [--beta B --ro R --go G --ca C --cz C --cw C]
+    bin/apasizer equation --c1 C --c2 C --r1 R --r2 R --gm GM [--beta B --ro R --go G --ca C --cz C --cw C
+        --tau T --cm C --gao G --gzo G]
 
 Values take the SPICE suffixes f, p, n, u, m, k, meg and g in either case (`1m` is milli, `1meg` is
 mega). A trailing unit such as `4.7pF` is refused rather than read the SPICE way, where the F would
-silently be femto. c1, c2, r1, r2, gm and beta must be positive. ro, go, ca, cz and cw default to 0
-and may be zero but not negative. beta defaults to 1.
+silently be femto. c1, c2, r1, r2, gm and beta must be positive. ro, go, ca, cz and cm default to 0
+and may be zero but not negative. cw, tau, gao and gzo default to 0 and may take either sign. beta
+defaults to 1.
 
 | Figure | Meaning |
 |---|---|
@@ -139,6 +176,7 @@ is the complex pair with the greatest real part.
 | Test | What it compares |
 |---|---|
 | tests/python/test_equation_sympy.py | sympy builds the nodal determinant from the node currents on its own, and its coefficients, R1*, gm*, running frequency and growth side match the tool at the paper's values, at a second ideal set with C1 = 1 pF and C2 = 6 pF, and at that set with every non-ideal term set |
+| tests/python/test_equation_fitted.py | sympy stamps every element, the four fitted terms included, into the admittance matrix, and its determinant with the rows scaled by R2, R1 and Ro matches the tool's four coefficients within 1e-9 at three sets with unequal values and signed terms. A numpy solve of the complex nodal equations on the imaginary axis (det Y(jw) is linear in gm, so gm* is where -A(jw)/B(jw) turns real) matches gm* and the running frequency within 1e-6, a negative Cw alone included |
 | tests/python/test_ideal_transient.py | an ngspice transient of the ideal VDIBA (tanh-limited current source and ideal inverting buffer, tests/cases/ideal_vdiba.sp) at the paper's values must run within 1% of `f_running_mhz`. At 0.97 and 1.03 of R1*, from a 10 mV kick on `a`, it must decay on one side and grow on the side `grows_above` names. A dead circuit must give no frequency. |
 | tests/equation.test | R1* and gm* against their closed forms, the running frequency against the second-order closed form, the cubic's pair against sqrt(a0/a2), and the matrix against (2) and against the hand-expanded second-order form |
 
