@@ -19,22 +19,22 @@ open finding has a row in signoff/pending.
      - With R2 returned to vss, the OTA supplies R2's 12.7 uA of DC, 28 to 59% of its tail, which unbalances the pair, costs gm and stopped oscillation at ff_cold and fs_cold_high.
      - serious
      - R2 returns to zref, a replica of the buffer input's DC level, and the sizing refuses an OTA DC output current over 5% of its tail at any corner.
-     - open
+     - covered for the sizing by its per-corner check and report (doc/vdiba_osc.md, at most 0.39% of the tail, at ff_hot, from the zero-volt sources at the OTA's drains), and oscillator.test's osc-ota-against-r2 holds that figure to the current in R2. The osc bench at ff_cold and fs_cold_high is not built and stands in the pending row.
    * - DR2
      - With M6's gate at VDD the buffer current follows VDD/2 - VTH, so Ro ran from 1.5 to 4.5 kOhm across corners and no single R1 met both the startup and thd rows.
      - serious
      - M6's gate is driven from vg6, a replica one VGS above vmid carrying a current mirrored from cgm_bias.
-     - open
+     - covered for the sizing by its margin report (doc/vdiba_osc.md): gm/gm* 1.585 to 1.746 and Ro/(R1 + Ro) 0.049 to 0.059 over the eight locked corners. The osc bench is not built and stands in the pending row.
    * - DR3
      - A 100 mV supply step changed Ro by 16 to 19% and the frequency by 4.8 to 6.7% at tt, and by 13% at ss_cold.
      - serious
      - The vg6 bias of DR2 holds the buffer current through a step, and the sizing predicts the step from operating points at VDD and VDD +-100 mV.
-     - open
+     - covered for the prediction by the sizing's report (doc/vdiba_osc.md): a step toward the middle of the range moves the predicted running frequency by 0.50% at most (ss_cold, 1.62 to 1.72 V). The push bench is not built and stands in the pending row.
    * - DR4
      - At ss, -40 C and 1.62 V the buffer ran at 10 to 17 uA with M5 cutting off on one half cycle, and THD at OUT exceeded 50%.
      - serious
      - Buffer biased from cgm_bias, isolated p-wells for NMOS bodies off vss, and a headroom check of M5, M6 and the vg6 source at every corner with nfet_01v8_lvt as first fallback.
-     - open
+     - covered for the sizing by its headroom check at all eight corners, at the low point of a 40 mV swing at a carried to z and out (doc/vdiba_osc.md, least 63 mV, the tail at ss_cold). The sizing moved M6 and its replica to nfet_01v8_lvt. The osc bench at ss_cold is not built and stands in the pending row.
    * - DR5
      - An ideal VDIBA at 0.97 R1* rang and died, and a start-up measure without an amplitude floor read 0.03 us and passed.
      - serious
@@ -44,7 +44,7 @@ open finding has a row in signoff/pending.
      - The running oscillator settles at gm*, not at the bias gm, so a design aimed at 9.6 MHz by equation (4) would run near 8.85 MHz.
      - serious
      - The equation core predicts the running frequency at gm* and the sizing aims at it.
-     - covered for the equation core by test_ideal_transient.py::test_running_frequency (the ideal tanh transient at the paper's values runs at 11.695 MHz, within 1% of the predicted 11.761 MHz) and equation.test's equation-running-paper. The sizing's closing transient (2%) comes with the sizing and stands in its pending row.
+     - covered for the equation core by test_ideal_transient.py::test_running_frequency (the ideal tanh transient at the paper's values runs at 11.695 MHz, within 1% of the predicted 11.761 MHz) and equation.test's equation-running-paper. The sizing aims at the running frequency. Its closing transient misses the 2%: the plain core at the maximum tail runs near 4.7 MHz against 9.58 MHz predicted (oscillator.test's osc-running-against-transient, a listed miss), and the sizing's pending row holds it until the regulator.
    * - DR7
      - A step window that starts 3 us after the step reads a node with a few microseconds of time constant half settled.
      - moderate
@@ -79,7 +79,7 @@ benches that are not built yet, so the rule went into their pending rows.
    * - 1
      - With vmid at VDD/2 the OTA device gated by vmid, whose drain is z, loses its drain-source voltage at ff, 125 C, 1.98 V, because z sits one M5 VGS above vss while vmid rises with VDD.
      - Holds in part. studies/ota_headroom.sh gives 0.17 V (M5 40/0.5) and 0.31 V (M5 10/0.5) at ff, 125 C, 1.98 V against 0.37 to 0.47 V at tt. Both are under the 0.14 V plus the z swing of about 0.2 V that the device needs, though not near zero as the case said.
-     - open, with the rule in the sizing's pending row
+     - covered. vmid now comes from the replica branch of cgm_bias, and the sizing checks XMB at the low point of the z swing at all eight corners: it keeps 348 mV above saturation at ff_hot, and 345 mV at its worst (sf_hot_low), in doc/vdiba_osc.md
    * - 2
      - The start-up time ends at the first cycle reaching 90% of the settled amplitude, so an early ring after EN that dies before the real start passes the startup row.
      - Holds by reading the definition. The osc bench is not built.
@@ -88,3 +88,49 @@ benches that are not built yet, so the rule went into their pending rows.
      - df_step_pct has no defined sign and push_step has only a max, so a frequency fall of 5.2% prints -5.2 and passes.
      - Holds by reading the definition. The push bench is not built.
      - not built yet, with the magnitude rule in the push_step pending row
+
+Second round: the mid-rail reference and the amplitude regulator
+-----------------------------------------------------------------
+
+The second round reviewed the vmid replica and the amplitude regulator. DR13 to DR15 are about the
+regulator, which is not built yet, so each has a pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - ngspice drops res_xhigh_po's tc1 and tc2, so a body resistor reads the same at -40, 27 and 125 C and the bias current grows as T rather than T/R.
+     - moderate
+     - The sizing takes R at each corner from an ngspice operating point, the crossing study restores the card's coefficients as instance parameters, and a 'tool:' row in signoff/pending says what the signed-off corners cannot show.
+     - covered by restc.test (one 84 um segment reads 60173.6, 60175.9 and 60160.5 Ohm at -40, 27 and 125 C, and 1.17731 and 0.78394 of its 27 C value with the coefficients restored, against 1.17761 and 0.78387 from the card) and the sizing's resistor and MIM probes at every corner. The crossing study is not built and stands in the 'tool:' row.
+   * - DR11
+     - With the vg6 stack fed from a copy of M4, the PMOS source had -19 to -41 mV above saturation at ss with nfet_01v8, and ss_hot was the worst corner.
+     - moderate
+     - The vg6 stack has its own lower-density PMOS diode and mirror, and the headroom check runs at all eight corners.
+     - covered by the sizing's headroom check and report (doc/vdiba_osc.md). With nfet_01v8 the vg6 source fell short at ss in the first pass, so M6 and its replica moved to nfet_01v8_lvt, and the source then keeps 103 mV at ss_cold and 71 mV at ss_hot. The lvt tables show a threshold about 0.07 to 0.13 V under nfet_01v8's, not the plan's 0.25 V.
+   * - DR12
+     - A hand-sized pair's gm/gm* spread from 0.94 to 1.07 over the corners, from M1 near moderate inversion and a tail at a lower drain voltage than the device it copies.
+     - moderate
+     - M1 and the pair nearer weak inversion, the tail at its copy's drain voltage, and a maximum-tail gm/gm* between 1.3 and 2 at every corner.
+     - covered by the sizing's per-corner report: gm/gm* 1.585 to 1.746. The tail copies XMTI through the loop XMTC, so both sit at one drain voltage. The pair runs at M1's current density (gm/ID 21.1 at tt), because a lower density would also need a wider M1 in cgm_bias.
+   * - DR13
+     - A detector referred to vmid reads the OTA's offset as amplitude.
+     - serious
+     - The detector senses a against its own mean, after amplification.
+     - open (the regulator is not built)
+   * - DR14
+     - A slow peak hold and integrator windup stop the oscillation after start-up.
+     - serious
+     - The detector decays as fast as it attacks, and the integrator is held at the maximum tail until the detector first reaches the reference.
+     - open (the regulator is not built)
+   * - DR15
+     - A tail split into a fixed and a regulated part lets the half-width fault escape.
+     - serious
+     - All of the tail flows through one device whose mirror input current the regulator sets.
+     - open for the regulator. The sizing keeps the tail in one device (XMT) with one mirror input (XPT), and oscillator.test's osc-half-tail shows the plain core with XMT at half width does not start within 5 us at tt.

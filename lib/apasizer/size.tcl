@@ -3,7 +3,7 @@
 namespace eval ::apasizer::size {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
-    # design choices; currents are in units of the bias cell's branch current
+    # design choices of the sizing
     variable rules {
         running_ratio 0.96
         excess 1.55
@@ -26,7 +26,8 @@ namespace eval ::apasizer::size {
     # the bias cell's M1, which the pair copies at one current density
     variable bias_m1 {model nfet_01v8 l 1 wf 5 fingers 8}
 
-    # every device of the core; m6 and m6_replica start as nfet_01v8
+    # every device of the core; m6 and m6_replica start as nfet_01v8, and the buffer (m5, m6) comes
+    # from the attempts of studies/buffer_thd.tcl
     variable templates {
         pair        {model nfet_01v8 l 1 wf 5 fingers 16}
         load        {model pfet_01v8 l 1 wf 2 fingers 8}
