@@ -426,7 +426,7 @@ test gmid-read-truncated {a table cut short fails and names the short curve} -bo
 test gmid-read-truncated-real {a built table cut short fails} -body {
     apasizer::gmid::read_table [edited real.tsv \
         [apasizer::gmid::table_path $tables pfet_01v8 ff 125] {lrange $lines 0 end-100}]
-} -returnCodes error -match glob -result {truncated gm/ID table *real.tsv: L=4 W=5 has 261 of 361 rows}
+} -returnCodes error -match glob -result {truncated gm/ID table *real.tsv: L=4 W=6 has 261 of 361 rows}
 
 test gmid-read-header {a header without the sweep's point count fails} -body {
     apasizer::gmid::read_table [edited header.tsv $synthetic {

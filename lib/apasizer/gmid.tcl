@@ -31,10 +31,7 @@ proc ::apasizer::gmid::units {{path ""}} {
     if {$path eq ""} {
         set path [file join $root design units.tcl]
     }
-    set text [::apasizer::ngspice::read_file $path]
-    set body [join [lmap line [split $text \n] {
-        expr {[string match "#*" [string trim $line]] ? "" : $line}
-    }] \n]
+    set body [::apasizer::ngspice::read_dictionary $path]
     if {[catch {dict size $body}]} {
         error "unit library $path is not a dictionary"
     }

@@ -50,6 +50,13 @@ proc ::apasizer::ngspice::read_file {path} {
     return $text
 }
 
+# A Tcl dictionary file as text, without its comment lines
+proc ::apasizer::ngspice::read_dictionary {path} {
+    return [join [lmap line [split [read_file $path] \n] {
+        expr {[string match "#*" [string trim $line]] ? "" : $line}
+    }] \n]
+}
+
 proc ::apasizer::ngspice::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -94,10 +94,7 @@ proc ::apasizer::size::passive_units {{path ""}} {
     if {$path eq ""} {
         set path [file join $root design passive_units.tcl]
     }
-    set text [::apasizer::ngspice::read_file $path]
-    set body [join [lmap line [split $text \n] {
-        expr {[string match "#*" [string trim $line]] ? "" : $line}
-    }] \n]
+    set body [::apasizer::ngspice::read_dictionary $path]
     foreach {key field} {res_xhigh_po_2p85 segment_length cap_mim_m3_1 side cap_mim_m3_1 max_units} {
         if {[catch {dict get $body $key $field} value] || ![::apasizer::gmid::is_positive $value]} {
             error "passive units $path: $key has no positive $field"
@@ -180,10 +177,7 @@ proc ::apasizer::size::read_sizing {path {units ""}} {
     if {$units eq ""} {
         set units [::apasizer::gmid::units]
     }
-    set text [::apasizer::ngspice::read_file $path]
-    set body [join [lmap line [split $text \n] {
-        expr {[string match "#*" [string trim $line]] ? "" : $line}
-    }] \n]
+    set body [::apasizer::ngspice::read_dictionary $path]
     if {[catch {check_sizing $body $units} message]} {
         error "sizing $path: $message"
     }

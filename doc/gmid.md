@@ -4,7 +4,8 @@ The sizing picks every transistor from gm/ID tables of nfet_01v8 and pfet_01v8, 
 replica from tables of nfet_01v8_lvt when the `vg6` headroom check fails with nfet_01v8. Each table
 is one VGS sweep of the kit's models at VDS = 0.9 V with the body tied to the source, for one device,
 process corner and temperature, over every gate length and finger width of the unit library
-(design/units.tcl: lengths 0.5, 1, 2 and 4 um, finger widths 1, 2 and 5 um, one finger each). The
+(design/units.tcl: lengths 0.5, 1, 2 and 4 um, finger widths 1, 2 and 5 um, and 6 um as well for
+pfet_01v8 to copy the bias cell's PMOS mirror, one finger each). The
 kit has models at every one of these sizes for all three devices. There are 45 tables, for tt, ss,
 ff, sf and fs at -40, 27 and 125 C, in build/gmid/DEVICE_CORNER_TEMP.tsv (for example
 build/gmid/pfet_01v8_ss_-40.tsv).
@@ -20,7 +21,8 @@ which writes every table of build/gmid. `--devices`, `--corners` and `--temps` t
 subset, `--out` names another folder and `--jobs` limits the parallel runs. The sweeps run in
 build/runs/gmid_DEVICE_CORNER_TEMP, one ngspice process and one thread each, as many at a time as the
 machine has cores. A full build of the 45 tables took 108 s under `taskset -c 0,1 make gmid` (two
-cores) on this machine.
+cores) on this machine, before pfet_01v8 gained its 6 um finger, which adds four curves to each of
+its 15 tables. That build was not timed again.
 
 Each sweep deck writes one column file per curve with `wrdata`, and prints the number of sweep
 points as a `name = value` line. The reader refuses a non-zero exit, a missing point count, a
