@@ -648,20 +648,25 @@ proc ::apasizer::size::transients {prefix sizing units corners names stop floor}
             [transient_deck $sizing $units $stop [::apasizer::ngspice::folder ${prefix}_$name]]] \n]
         lappend runs ${prefix}_$name $deck {}
     }
-    # a core that never starts has no edges to measure, so its fourier lines may be missing
+    # A core that never starts has no edges, so its edge measures fail and the run reports an
+    # error. The waveform decides: a started core must have its fourier table.
     catch {::apasizer::ngspice::run_parallel $runs}
     set results [dict create]
     foreach name $names {
         set folder [::apasizer::ngspice::folder ${prefix}_$name]
         lassign [::apasizer::wave::read_columns [file join $folder out.dat]] times values
         set result [::apasizer::wave::oscillation $times $values [dict get $rules enable] $floor]
-        if {[dict get $result started]} {
-            set log [::apasizer::ngspice::read_file [file join $folder run.log]]
-            set result [dict merge $result [::apasizer::wave::fourier_table $log v(out)]]
-        }
         set log [::apasizer::ngspice::read_file [file join $folder run.log]]
-        if {[regexp -line {^idd_run\s*=\s*(\S+)} $log -> current]} {
-            dict set result idd $current
+        if {![regexp -line {^idd_run\s*=\s*(\S+)} $log -> current]
+                || ![::apasizer::ngspice::is_number $current]} {
+            error "run ${prefix}_$name: no value for idd_run, see $folder/run.log"
+        }
+        dict set result idd $current
+        if {[dict get $result started]} {
+            if {[catch {::apasizer::wave::fourier_table $log v(out)} table]} {
+                error "run ${prefix}_$name: $table, see $folder/run.log"
+            }
+            set result [dict merge $result $table]
         }
         dict set results $name $result
     }

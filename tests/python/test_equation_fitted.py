@@ -82,8 +82,7 @@ def exact(values):
 
 def tcl(body, values):
     """Run body in tclsh with the equation core loaded and the dict in $values; its output as floats"""
-    # Every value goes over as a double. nodal_matrix divides ro by r1, and Tcl divides integer
-    # strings such as 472 and 8300 as integers.
+    # every value goes over as a double, as the sizing passes them
     pairs = " ".join(f"{name} {float(text)!r}" for name, text in values.items())
     script = "\n".join([f"lappend auto_path {{{ROOT / 'lib'}}}", "package require apasizer",
                         f"set values {{{pairs}}}", body])

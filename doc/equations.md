@@ -115,7 +115,7 @@ moving, not an oscillation starting.
 A negative a3 comes from an inductive buffer output, where Cw + Cm is negative or too small to
 outweigh the Cm^2 term. With a0 > 0 the cubic then has a real root in the right
 half plane, because the product of the roots is -a0/a3. That root belongs to the inductive fit and
-lies where the fit no longer holds, so it is ignored when it is real and at least 10 times the size
+lies where the fit no longer holds, so it is ignored when it is real and more than 10 times the size
 of the next largest root (`far_root`). The circuit is then judged by the other two roots alone. A
 nearer real root keeps the coefficient rule, which calls the circuit unstable. For example, the
 cubic with roots -1 +- 2j and +100 is stable, and the one with roots -1 +- 2j and +5 is not.
