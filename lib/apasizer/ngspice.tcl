@@ -2,6 +2,9 @@
 
 namespace eval ::apasizer::ngspice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # res and cap corners, as the limits file names them
+    variable passive_levels {typ low high}
 }
 
 proc ::apasizer::ngspice::default_kit {} {
@@ -26,18 +29,96 @@ proc ::apasizer::ngspice::kit_library {{kit ""}} {
     return $library
 }
 
-# Header lines as signoff writes them for one corner: models, temperature and vdd
-proc ::apasizer::ngspice::corner_header {process vdd temp} {
+# Header lines as signoff writes them for one corner: models with its passives, temperature and vdd
+proc ::apasizer::ngspice::corner_header {process vdd temp {res typ} {cap typ}} {
     if {$process ni {tt ss ff sf fs}} {
         error "unknown process corner '$process'"
     }
+    variable passive_levels
+    foreach {kind value} [list res $res cap $cap] {
+        if {$value ni $passive_levels} {
+            error "unknown $kind corner '$value', not one of typ, low and high"
+        }
+    }
     set library [kit_library]
-    return [join [list \
-        "* run at $process, $vdd V, $temp C" \
-        ".lib $library $process" \
-        ".option seed=1" \
-        ".temp $temp" \
-        ".param vdd=$vdd"] \n]
+    if {$res eq "typ" && $cap eq "typ"} {
+        set lines [list "* run at $process, $vdd V, $temp C" ".lib $library $process"]
+    } else {
+        set lines [list "* run at $process, $vdd V, $temp C, res $res, cap $cap" \
+            {*}[passive_section $library $process $res $cap]]
+    }
+    lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vdd"
+    return [join $lines \n]
+}
+
+# Section of a kit library: the files it includes and its .param values, by name. Any other
+# line that is not a comment is refused, because a header built from the section would lose it.
+proc ::apasizer::ngspice::kit_section {library process} {
+    set text [read_file $library]
+    set inside 0
+    set includes {}
+    set params [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {!$inside} {
+            set inside [regexp "^\\.lib\\s+[list $process]\$" $line]
+            continue
+        }
+        if {[regexp {^\.endl\M} $line]} {
+            return [dict create includes $includes params $params]
+        }
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            lappend includes [file join [file dirname $library] [string trim $path {"'}]]
+        } elseif {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)$} $line -> name value]} {
+            dict set params $name $value
+        } elseif {$line ne "" && [string index $line 0] ne "*"} {
+            error "kit library $library: section $process has a line that is not read: $line"
+        }
+    }
+    if {$inside} {
+        error "kit library $library: section $process has no .endl"
+    }
+    error "kit library $library has no section $process"
+}
+
+# The kit's section for a process with its res and cap parameter files swapped for the corner's.
+# The kit's library pairs passive corners only with tt, so the section is rebuilt instead.
+proc ::apasizer::ngspice::passive_section {library process res cap} {
+    set section [kit_section $library $process]
+    set level [dict create typ nom low low high high]
+    set legacy [dict create typ typical low low high high]
+    set folder [file dirname $library]
+    set swaps {}
+    foreach {from to} [list \
+            continuous/parameters_res_nom.spice continuous/parameters_res_[dict get $level $res].spice \
+            continuous/parameters_cap_nom.spice continuous/parameters_cap_[dict get $level $cap].spice \
+            rescap/res_typical__cap_typical.spice \
+            rescap/res_[dict get $legacy $res]__cap_[dict get $legacy $cap].spice \
+            rescap/res_typical__cap_typical__lin.spice \
+            rescap/res_[dict get $legacy $res]__cap_[dict get $legacy $cap]__lin.spice] {
+        dict set swaps [file join $folder $from] [file join $folder $to]
+    }
+
+    set lines [dict values [dict map {name value} [dict get $section params] {
+        string cat ".param $name=$value"
+    }]]
+    set found {}
+    foreach path [dict get $section includes] {
+        if {[dict exists $swaps $path]} {
+            lappend found $path
+            set path [dict get $swaps $path]
+        }
+        if {![file readable $path]} {
+            error "kit has no $path for res $res, cap $cap"
+        }
+        lappend lines ".include $path"
+    }
+    foreach path [dict keys $swaps] {
+        if {$path ni $found} {
+            error "section $process of kit library $library does not include $path"
+        }
+    }
+    return $lines
 }
 
 proc ::apasizer::ngspice::read_file {path} {

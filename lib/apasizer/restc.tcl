@@ -5,36 +5,10 @@ namespace eval ::apasizer::restc {
     variable sheet sw_sky130_fd_pr__res_xhigh_po_rs
 }
 
-# Section of a kit library: the files it includes and its .param values, by name
-proc ::apasizer::restc::section {library process} {
-    set text [::apasizer::ngspice::read_file $library]
-    set inside 0
-    set includes {}
-    set params [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {!$inside} {
-            set inside [regexp "^\\.lib\\s+[list $process]\$" $line]
-            continue
-        }
-        if {[regexp {^\.endl\M} $line]} {
-            return [dict create includes $includes params $params]
-        }
-        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
-            lappend includes [file join [file dirname $library] [string trim $path {"'}]]
-        } elseif {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)$} $line -> name value]} {
-            dict set params $name $value
-        }
-    }
-    if {$inside} {
-        error "kit library $library: section $process has no .endl"
-    }
-    error "kit library $library has no section $process"
-}
-
 # The one included file whose name matches pattern
 proc ::apasizer::restc::included {library process pattern} {
-    set found [lsearch -all -inline -glob [dict get [section $library $process] includes] $pattern]
+    set includes [dict get [::apasizer::ngspice::kit_section $library $process] includes]
+    set found [lsearch -all -inline -glob $includes $pattern]
     if {[llength $found] != 1} {
         error "kit library $library: section $process includes [llength $found] files like $pattern, expected one"
     }
@@ -110,7 +84,7 @@ proc ::apasizer::restc::body_model {path lines} {
 # Sheet resistance of a section, without its Monte Carlo term
 proc ::apasizer::restc::sheet_resistance {library process} {
     variable sheet
-    set params [dict get [section $library $process] params]
+    set params [dict get [::apasizer::ngspice::kit_section $library $process] params]
     if {![dict exists $params corner_factor]} {
         error "kit library $library: section $process sets no corner_factor"
     }

@@ -75,11 +75,22 @@ proc ::apasizer::size::corners {{path ""}} {
     foreach block [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end] {
         set block [lindex [split [string map [list {[[} \x02] $block] \x02] 0]
         set entry [dict create]
-        foreach key {name process vdd temp} {
-            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*\$" $block -> value]} {
+        foreach key {name process vdd temp res cap} {
+            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*\$" $block -> value]} {
+                dict set entry $key $value
+            } elseif {[regexp -line "^$key\\s*=" $block]} {
+                error "$path: a corner's $key line cannot be read"
+            } elseif {$key in {res cap}} {
+                dict set entry $key typ
+            } else {
                 error "$path: a corner has no $key"
             }
-            dict set entry $key $value
+        }
+        foreach key {res cap} {
+            if {[dict get $entry $key] ni $::apasizer::ngspice::passive_levels} {
+                error "$path: corner [dict get $entry name] has $key \"[dict get $entry $key]\",\
+                    not one of typ, low and high"
+            }
         }
         dict set corners [dict get $entry name] $entry
     }
@@ -476,7 +487,7 @@ proc ::apasizer::size::fit_corners {prefix sizing units corners frequency {offse
     set runs {}
     dict for {name corner} $corners {
         dict with corner {}
-        set header [::apasizer::ngspice::corner_header $process [expr {$vdd + $offset}] $temp]
+        set header [::apasizer::ngspice::corner_header $process [expr {$vdd + $offset}] $temp $res $cap]
         set deck [join [list "* vdiba_osc fit at $name" $header \
             ".include [bias_netlist]" [fit_deck $sizing $units $frequency]] \n]
         lappend runs ${prefix}_$name $deck [fit_wanted]
@@ -643,7 +654,7 @@ proc ::apasizer::size::transients {prefix sizing units corners names stop floor}
     foreach name $names {
         dict with corners $name {}
         set deck [join [list "* vdiba_osc transient at $name" \
-            [::apasizer::ngspice::corner_header $process $vdd $temp] \
+            [::apasizer::ngspice::corner_header $process $vdd $temp $res $cap] \
             ".include [bias_netlist]" \
             [transient_deck $sizing $units $stop [::apasizer::ngspice::folder ${prefix}_$name]]] \n]
         lappend runs ${prefix}_$name $deck {}
@@ -832,7 +843,7 @@ proc ::apasizer::size::size {freq args} {
         set stop [expr {[dict get $rules enable] + 5e-6 + 40.0 / (0.7 * $slowest)}]
         set stop [expr {ceil($stop * 1e7) / 1e7}]
         dict set report transients [transients ${prefix}_tran $sizing $units $corners \
-            {tt ss_cold ff_hot} $stop [expr {0.5 * 2.0 * [dict get $swing out]}]]
+            {tt ss_cold ff_hot ss_cold_rc_high ff_hot_rc_low} $stop [expr {0.5 * 2.0 * [dict get $swing out]}]]
         dict set report stop $stop
     }
     return [list $sizing $report]
