@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require apasizer
 
-set corners {tt ss_cold ss_hot ff_cold ff_hot ff_hot_low sf_hot_low fs_cold_high}
+set corners [dict keys [apasizer::size::corners]]
 set wanted {ibias_ua ibias_spread_pct idd_ua idd_off_ua t_vmid_ns vmf dvmid_mv t_bias_us}
 
 set lines [list \
@@ -14,7 +14,7 @@ set lines [list \
     "the mean over the last microsecond of the EN step at the corner's VDD, and dVMID is VMID at 1.98 V" \
     "minus VMID at 1.62 V from the DC sweep. t_bias is given after the EN step and after the 10 us supply ramp." \
     "" \
-    "| Corner | ibias (uA) | spread (%) | IDD on (uA) | IDD off (uA) | t_vmid (ns) | VMID (V) | dVMID (mV) | t_bias EN, ramp (us) |" \
+    "| Corner | ibias (uA) | spread (%) | IDD on (uA) | IDD off (nA) | t_vmid (ns) | VMID (V) | dVMID (mV) | t_bias EN, ramp (us) |" \
     "|---|---|---|---|---|---|---|---|---|"]
 foreach corner $corners {
     set log [file join $root build signoff vdiba_osc spec bias $corner run.log]
@@ -28,9 +28,9 @@ foreach corner $corners {
     if {[llength $settle] != 2} {
         error "$corner: expected two t_bias_us values, got $settle"
     }
-    lappend lines [format "| %s | %.1f | %.2f | %.1f | %.3f | %.1f | %.3f | %.1f | %.3f, %.3f |" $corner \
+    lappend lines [format "| %s | %.1f | %.2f | %.1f | %.3g | %.1f | %.3f | %.1f | %.3f, %.3f |" $corner \
         [dict get $figures ibias_ua] [dict get $figures ibias_spread_pct] [dict get $figures idd_ua] \
-        [dict get $figures idd_off_ua] [dict get $figures t_vmid_ns] [dict get $figures vmf] \
+        [expr {1e3 * [dict get $figures idd_off_ua]}] [dict get $figures t_vmid_ns] [dict get $figures vmf] \
         [dict get $figures dvmid_mv] {*}$settle]
 }
 

@@ -188,6 +188,20 @@ test bias-hand-formula {hand value at 27 C, worked out once on paper} -body {
     format %.1f [hand_tail_current 27]
 } -result 35.2
 
+# the bench's idd_off_ua against an operating point with EN low, at the corner where it is least
+test bias-off-units {idd_off_ua at ss_cold_rc_high is the EN-low supply current in uA, within 5%} -body {
+    set header [apasizer::ngspice::corner_header ss 1.62 -40 high high]
+    set deck [apasizer::ngspice::assemble $header [list $schematic] $bench]
+    set printed [figure [apasizer::ngspice::run test_bias_off_bench $deck {idd_off_ua}] idd_off_ua]
+    set deck [join [list "* cgm_bias with EN low" $header ".include $schematic" \
+        "VDD VDD 0 1.62" "VEN EN 0 0" "XDUT VDD 0 EN NBIAS PBIAS VMID cgm_bias" \
+        "XTAIL DT NBIAS 0 0 sky130_fd_pr__nfet_01v8 L=1 W=160 nf=32" "VDT DT 0 0.5" \
+        ".control" "op" "let idd_off_a = -i(vdd)" "print idd_off_a" ".endc" ".end"] \n]
+    set amperes [figure [apasizer::ngspice::run test_bias_off_op $deck {idd_off_a}] idd_off_a]
+    puts "note: idd_off_ua [format %.4g $printed] from the bench, [format %.4g $amperes] A from the operating point"
+    list [expr {$amperes > 0}] [near $printed [expr {$amperes * 1e6}] 0.05]
+} -result {1 1}
+
 # without its start-up device the cell must stay off somewhere
 test bias-no-startup {removing XMS3 leaves zero current in some corner} -body {
     set copy [file join $root build runs test_bias_no_startup_copy]
