@@ -24,7 +24,7 @@ open finding has a row in signoff/pending.
      - With M6's gate at VDD the buffer current follows VDD/2 - VTH, so Ro ran from 1.5 to 4.5 kOhm across corners and no single R1 met both the startup and thd rows.
      - serious
      - M6's gate is driven from vg6, a replica one VGS above vmid carrying a current mirrored from cgm_bias.
-     - covered for the sizing by its margin report (doc/vdiba_osc.md): gm/gm* 1.585 to 1.746 and Ro/(R1 + Ro) 0.049 to 0.059 over the eight locked corners. The osc bench is not built and stands in the pending row.
+     - covered for the sizing by its margin report (doc/vdiba_osc.md): gm/gm* 1.581 to 1.749 and Ro/(R1 + Ro) 0.049 to 0.059 over the ten locked corners. The osc bench is not built and stands in the pending row.
    * - DR3
      - A 100 mV supply step changed Ro by 16 to 19% and the frequency by 4.8 to 6.7% at tt, and by 13% at ss_cold.
      - serious
@@ -34,7 +34,7 @@ open finding has a row in signoff/pending.
      - At ss, -40 C and 1.62 V the buffer ran at 10 to 17 uA with M5 cutting off on one half cycle, and THD at OUT exceeded 50%.
      - serious
      - Buffer biased from cgm_bias, isolated p-wells for NMOS bodies off vss, and a headroom check of M5, M6 and the vg6 source at every corner with nfet_01v8_lvt as first fallback.
-     - covered for the sizing by its headroom check at all eight corners, at the low point of a 40 mV swing at a carried to z and out (doc/vdiba_osc.md, least 63 mV, the tail at ss_cold). The sizing moved M6 and its replica to nfet_01v8_lvt. The osc bench at ss_cold is not built and stands in the pending row.
+     - covered for the sizing by its headroom check at all ten corners, at the low point of a 40 mV swing at a carried to z and out (doc/vdiba_osc.md, least 63 mV, the tail at ss_cold). The sizing moved M6 and its replica to nfet_01v8_lvt. The osc bench at ss_cold is not built and stands in the pending row.
    * - DR5
      - An ideal VDIBA at 0.97 R1* rang and died, and a start-up measure without an amplitude floor read 0.03 us and passed.
      - serious
@@ -79,7 +79,7 @@ benches that are not built yet, so the rule went into their pending rows.
    * - 1
      - With vmid at VDD/2 the OTA device gated by vmid, whose drain is z, loses its drain-source voltage at ff, 125 C, 1.98 V, because z sits one M5 VGS above vss while vmid rises with VDD.
      - Holds in part. studies/ota_headroom.sh gives 0.17 V (M5 40/0.5) and 0.31 V (M5 10/0.5) at ff, 125 C, 1.98 V against 0.37 to 0.47 V at tt. Both are under the 0.14 V plus the z swing of about 0.2 V that the device needs, though not near zero as the case said.
-     - covered. vmid now comes from the replica branch of cgm_bias, and the sizing checks XMB at the low point of the z swing at all eight corners: it keeps 348 mV above saturation at ff_hot, and 345 mV at its worst (sf_hot_low), in doc/vdiba_osc.md
+     - covered. vmid now comes from the replica branch of cgm_bias, and the sizing checks XMB at the low point of the z swing at all ten corners: it keeps 348 mV above saturation at ff_hot, and 345 mV at its worst (sf_hot_low), in doc/vdiba_osc.md
    * - 2
      - The start-up time ends at the first cycle reaching 90% of the settled amplitude, so an early ring after EN that dies before the real start passes the startup row.
      - Holds by reading the definition. The osc bench is not built.
@@ -118,7 +118,7 @@ regulator, which is not built yet, so each has a pending row.
      - A hand-sized pair's gm/gm* spread from 0.94 to 1.07 over the corners, from M1 near moderate inversion and a tail at a lower drain voltage than the device it copies.
      - moderate
      - M1 and the pair nearer weak inversion, the tail at its copy's drain voltage, and a maximum-tail gm/gm* between 1.3 and 2 at every corner.
-     - covered by the sizing's per-corner report: gm/gm* 1.585 to 1.746. The tail copies XMTI through the loop XMTC, so both sit at one drain voltage. The pair runs at M1's current density (gm/ID 21.1 at tt), because a lower density would also need a wider M1 in cgm_bias.
+     - covered by the sizing's per-corner report: gm/gm* 1.581 to 1.749 over the ten locked corners. The tail copies XMTI through the loop XMTC, so both sit at one drain voltage. The pair runs at M1's current density (gm/ID 21.1 at tt), because a lower density would also need a wider M1 in cgm_bias.
    * - DR13
      - A detector referred to vmid reads the OTA's offset as amplitude.
      - serious
@@ -134,3 +134,35 @@ regulator, which is not built yet, so each has a pending row.
      - serious
      - All of the tail flows through one device whose mirror input current the regulator sets.
      - open for the regulator. The sizing keeps the tail in one device (XMT) with one mirror input (XPT), and oscillator.test's osc-half-tail shows the plain core with XMT at half width does not start within 5 us at tt.
+
+Third round: findings from the first results
+--------------------------------------------
+
+The third round read the landed sizing and the sign-off run against the plan. DR16 and DR17 are about
+the regulator, which is not built yet, so each has a pending row. DR18 changed the specification's
+corner list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - With an ideal regulator on the landed sizing at tt, the rise of a from 0 to 0.76 V after EN read as a swing of several hundred millivolts, wound the integrator to its floor within about 2 us and kept the core silent until about 18 us after EN.
+     - serious
+     - The regulator stays held at the maximum tail until the bias cell and vmid have settled (a delayed enable), and only then may the detector's first crossing of the reference release it.
+     - open (the regulator is not built)
+   * - DR17
+     - The same trial held a at 40 mV and gave 5.1% THD at tt (HD2 4.8%) and 7.0% at ss_cold.
+     - serious
+     - The reference amplitude comes from a simulated THD sweep against amplitude at the worst corner, with a third of the row as margin, or the buffer's second harmonic is reduced first.
+     - open (the regulator is not built)
+   * - DR18
+     - Every signed-off corner ran res_xhigh_po and cap_mim_m3_1 at their typical values, although the kit's passive corners alone move the frequency from about 0.81 to 1.28 times.
+     - serious
+     - The corner list gains ss_cold_rc_high (resistors and capacitors high) and ff_hot_rc_low (both low).
+     - covered. Our own corner headers set the passives from the kit's parameter files (tests/corners.test: one segment reads 2395 Ohm at ss_cold_rc_high against a hand value of 2395 Ohm, one MIM unit 180.0 fF at ff_hot_rc_low against 180.0 fF). The sizing runs at all ten corners and predicts 7.674 and 12.254 MHz there (doc/vdiba_osc.md). The whole sign-off run met every bias row at all ten corners on the extracted layout, with 51.6 uA against the 52 uA supply-current row at ff_hot_rc_low (doc/cgm_bias.md). The plain core at its maximum tail draws 595.9 uA running there in the sizing's transient. The osc rows at the two corners wait for the osc bench in their pending rows.
