@@ -189,7 +189,7 @@ high at `ss_cold_rc_high` and both low at `ff_hot_rc_low`. Every branch current 
 `ff_hot_rc_low` is where the cell draws most, 51.6 uA against the 52 uA of its own supply-current row.
 That leaves only 0.4 uA, and a layout change that adds current there must be checked against it.
 
-IDD off is a leakage of a few picoamperes at the cold corners, so the sign-off asks whether
+IDD off is a leakage of about 0.12 to 0.16 nA at the cold corners, so the sign-off asks whether
 `idd_off_ua` is printed in uA. It is: the bench averages i(vdd), which ngspice gives in amperes, and
 multiplies by 1e6. An operating point of the schematic with EN low at `ss_cold_rc_high` draws
 1.099e-11 A, and the bench prints 1.099e-05 for the same schematic there (bias.test's bias-off-units).

@@ -165,9 +165,8 @@ will step toward the middle of the range only.
 The last two corners also set the passives (design review DR18). `ss_cold_rc_high` runs
 res_xhigh_po and cap_mim_m3_1 at the kit's high corner and `ff_hot_rc_low` at its low corner, from the
 kit's own parameter files for res and cap, in the same header lines as the sign-off's decks at those
-two corners. One resistor segment
-reads 2395 Ohm at `ss_cold_rc_high` against 2085 Ohm at ss_cold, and one MIM unit 180.0 fF at
-`ff_hot_rc_low` against 206.1 fF at ff_hot (tests/corners.test). The predicted running frequency
+two corners. One resistor segment reads 2395 Ohm at `ss_cold_rc_high` against 2085 Ohm at ss_cold,
+and one MIM unit 180.0 fF at `ff_hot_rc_low` against 206.1 fF at ff_hot (tests/corners.test). The predicted running frequency
 there is 7.674 and 12.254 MHz, inside the 7 to 13 MHz corner row with little room. These runs hold R
 at its 25 C value (DR10), so silicon will spread further, and the crossing study is where that will be
 shown.
