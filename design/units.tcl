@@ -14,3 +14,8 @@ pfet_01v8 {
     lengths {0.5 1 2 4}
     finger_widths {1 2 5 6}
 }
+# the regulator's detector loads and share mirror, whose diodes must leave the detector saturated
+pfet_01v8_lvt {
+    lengths {1}
+    finger_widths {5}
+}

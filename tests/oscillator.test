@@ -37,11 +37,18 @@ test osc-ota-against-r2 {OTA DC output current against the current in R2, every 
     lsort -unique $results
 } -result 1
 
-test osc-running-against-transient {predicted running frequency against the tt transient, within 2%} -body {
-    set measured [dict get $report transients tt frequency]
-    set predicted [dict get $report corners tt running]
-    list [format %.3f [expr {$measured / 1e6}]] [near $measured $predicted 0.02]
-} -match glob -result {* 1}
+test osc-running-against-transient {predicted running frequency against the regulated transient within 2%, every corner} -body {
+    set off {}
+    dict for {corner result} [dict get $report transients] {
+        set predicted [dict get $report corners $corner running]
+        if {![dict exists $result frequency]} {
+            lappend off "$corner (no start)"
+        } elseif {![near [dict get $result frequency] $predicted 0.02]} {
+            lappend off "$corner ([format %+.2f [expr {100 * ([dict get $result frequency] / $predicted - 1)}]]%)"
+        }
+    }
+    set off
+} -result {}
 
 # transistor-level R1 boundary: R1 at 0.95 and 1.05 of the fitted non-ideal boundary, at tt.
 # The core starts from its operating point with EN high and gets a 2 mV kick at a.

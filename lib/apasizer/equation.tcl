@@ -3,12 +3,12 @@
 namespace eval ::apasizer::equation {
     variable pi [expr {acos(-1.0)}]
     variable required {c1 c2 r1 r2 gm}
-    variable defaults {beta 1.0 ro 0.0 go 0.0 ca 0.0 cz 0.0 cw 0.0 tau 0.0 cm 0.0 gao 0.0 gzo 0.0}
+    variable defaults {beta 1.0 ro 0.0 go 0.0 ca 0.0 cz 0.0 cw 0.0 tau 0.0 cm 0.0 gao 0.0 gzo 0.0 ga 0.0 coa 0.0}
 
     # fitted terms of the transistor circuit: zero when absent, and the delay and leaks are signed.
     # cw is signed too, because a source follower's fitted output can be inductive.
-    variable fitted {tau cm gao gzo}
-    variable signed {tau gao gzo cw}
+    variable fitted {tau cm gao gzo ga coa}
+    variable signed {tau gao gzo cw ga coa}
 
     # boundary search: log-spaced scan, then bisection, both by count
     variable scan_points 181
@@ -122,7 +122,9 @@ proc ::apasizer::equation::poly_mul {p q} {
 # The fitted transistor circuit adds four small terms: tau delays the OTA's gm (its mirror pole),
 # cm is the capacitance from z to out (M5's gate-drain), gao is the current the out node draws per
 # volt at a (through vmid and vg6) and gzo the current the z node draws per volt at out, both with
-# the sign of a nodal admittance.
+# the sign of a nodal admittance. Two more come with the amplitude regulator: ga, the conductance
+# its coupling network puts on a, and coa, the capacitive part of the out node's current per volt
+# at a.
 proc ::apasizer::equation::nodal_matrix {values} {
     variable fitted
     check_values $values
@@ -140,11 +142,11 @@ proc ::apasizer::equation::nodal_matrix {values} {
         [list [expr {$r2 * $gzo}] [expr {-$r2 * $cm}]]]
     set a_row [list \
         [list 0.0 [expr {-$r1 * $c2}]] \
-        [list 1.0 [expr {$r1 * ($c1 + $ca + $c2)}]] \
+        [list [expr {1.0 + $r1 * $ga}] [expr {$r1 * ($c1 + $ca + $c2)}]] \
         {-1.0}]
     set out_row [list \
         [list [expr {double($beta)}] [expr {-$ro * $cm}]] \
-        [list [expr {$ro * $gao - $ro / $r1}]] \
+        [list [expr {$ro * $gao - $ro / $r1}] [expr {$ro * $coa}]] \
         [list [expr {1.0 + $ro / $r1}] [expr {$ro * ($cw + $cm)}]]]
     return [list $z_row $a_row $out_row]
 }

@@ -34,6 +34,51 @@ namespace eval ::apasizer::netlist {
         XCG c_vg6 VG6 VSS
         XCZ c_zref ZREF VSS
     }
+
+    # amplitude regulator: preamplifier, share detector, integrator, tail steering and hold
+    variable regulator_ports {VDD VSS EN NBIAS PBIAS VMID A NT}
+    variable regulator_transistors {
+        XMD1 reg_pair         {D1 G1 SD SD}
+        XMD2 reg_pair         {D2 VMID SD SD}
+        XMDT reg_pair_tail    {SD NBIAS VSS VSS}
+        XMD3 reg_pair         {CM VMID SC SC}
+        XMCT reg_replica_tail {SC NBIAS VSS VSS}
+        XMR1 detector         {P12 D1 RS RS}
+        XMR2 detector         {P12 D2 RS RS}
+        XMR3 detector         {PD3 CM RS RS}
+        XMRT detector_tail    {RS NBIAS VSS VSS}
+        XP12 detector_load    {P12 P12 VDD VDD}
+        XPD3 share_diode      {PD3 PD3 VDD VDD}
+        XPDC share_copy       {ND3 PD3 VDD VDD}
+        XND3 share_sink_diode {ND3 ND3 VSS VSS}
+        XNDC share_sink       {VC ND3 VSS VSS}
+        XPRF reference_source {VC PBIAS VDD VDD}
+        XMS  steer            {NT VC SS SS}
+        XMSL steer_clamp      {SS NBIAS VSS VSS}
+        XENP enable_p         {ENR EN VDD VDD}
+        XENN enable_n         {ENR EN VSS VSS}
+        XPDL delay_source     {DLY PBIAS VDD VDD}
+        XNDL delay_reset      {DLY ENR VSS VSS}
+        XHP  hold_p           {HOLD DLY VDD VDD}
+        XHN  hold_n           {HOLD DLY VSS VSS}
+        XHS  hold_switch      {VC HOLD VP VSS}
+        XPP  preset_source    {VP PBIAS VDD VDD}
+        XNP  preset_diode     {VP VP VSS VSS}
+    }
+    variable regulator_resistors {
+        XRG  r_gate  G1 VMID
+        XRL1 r_load  VDD D1
+        XRL2 r_load  VDD D2
+        XRL3 r_load  VDD CM
+        XRZ  r_zero  VC CI
+    }
+    variable regulator_capacitors {
+        XCC c_couple A G1
+        XCH c_hold RS VSS
+        XCI c_int CI VSS
+        XCP c_ripple VC VSS
+        XCD c_delay DLY VSS
+    }
 }
 
 proc ::apasizer::netlist::number {value} {
@@ -47,13 +92,13 @@ proc ::apasizer::netlist::transistor_line {name device nodes} {
 }
 
 # Resistor segments in series, named NAME_1 .. NAME_n
-proc ::apasizer::netlist::resistor_lines {name count top bottom units} {
-    set length [number [dict get $units passive res_xhigh_po_2p85 segment_length]]
+proc ::apasizer::netlist::resistor_lines {name count top bottom units {model res_xhigh_po_2p85}} {
+    set length [number [dict get $units passive $model segment_length]]
     set lines {}
     for {set k 1} {$k <= $count} {incr k} {
         set from [expr {$k == 1 ? $top : "${name}_[expr {$k - 1}]"}]
         set to [expr {$k == $count ? $bottom : "${name}_$k"}]
-        lappend lines "${name}_$k $from $to VSS sky130_fd_pr__res_xhigh_po_2p85 L=$length"
+        lappend lines "${name}_$k $from $to VSS sky130_fd_pr__$model L=$length"
     }
     return $lines
 }
@@ -67,8 +112,31 @@ proc ::apasizer::netlist::capacitor_lines {name count top bottom units} {
     return $lines
 }
 
-# Subcircuit text. With open set, R1, R2, C1 and C2 are left out and A and Z become ports, for the
-# admittance fit of the active part.
+# The regulator's subcircuit. Its resistors are narrow res_xhigh_po_0p35 segments, which the
+# detector needs for its high values; none of them sets the frequency.
+proc ::apasizer::netlist::regulator_subcircuit {sizing units} {
+    variable regulator_ports
+    variable regulator_transistors
+    variable regulator_resistors
+    variable regulator_capacitors
+    set devices [dict get $sizing devices]
+    set passives [dict get $sizing regulator]
+    set lines [list ".subckt vdiba_reg [join $regulator_ports]"]
+    foreach {instance role nodes} $regulator_transistors {
+        lappend lines [transistor_line $instance [dict get $devices $role] $nodes]
+    }
+    foreach {instance key top bottom} $regulator_resistors {
+        lappend lines {*}[resistor_lines $instance [dict get $passives $key] $top $bottom $units res_xhigh_po_0p35]
+    }
+    foreach {instance key top bottom} $regulator_capacitors {
+        lappend lines {*}[capacitor_lines $instance [dict get $passives $key] $top $bottom $units]
+    }
+    lappend lines ".ends vdiba_reg"
+    return [join $lines \n]
+}
+
+# Subcircuit text, the regulator's first. With open set, R1, R2, C1 and C2 are left out and A and
+# Z become ports, for the admittance fit of the active part, and the regulator is not repeated.
 proc ::apasizer::netlist::subcircuit {sizing units {open 0}} {
     variable transistors
     variable resistors
@@ -78,7 +146,13 @@ proc ::apasizer::netlist::subcircuit {sizing units {open 0}} {
     set name [expr {$open ? "vdiba_osc_open" : "vdiba_osc"}]
     set ports [expr {$open ? "VDD VSS EN OUT A Z" : "VDD VSS EN OUT"}]
 
-    set lines [list ".subckt $name $ports" "XBIAS VDD VSS EN NBIAS PBIAS VMID cgm_bias" ""]
+    set lines {}
+    if {!$open} {
+        lappend lines [regulator_subcircuit $sizing $units] ""
+    }
+    variable regulator_ports
+    lappend lines ".subckt $name $ports" "XBIAS VDD VSS EN NBIAS PBIAS VMID cgm_bias" \
+        "XREG [join $regulator_ports] vdiba_reg" ""
     lappend lines "* OTA, tail and buffer; bodies off VSS sit in isolated p-wells"
     foreach {instance role nodes} $transistors {
         lappend lines [transistor_line $instance [dict get $devices $role] $nodes]
@@ -109,6 +183,6 @@ proc ::apasizer::netlist::subcircuit {sizing units {open 0}} {
 proc ::apasizer::netlist::text {sizing units {source ""}} {
     set head [list \
         "* vdiba_osc: generated by bin/apasizer netlist (lib/apasizer/netlist.tcl) from $source, do not edit" \
-        "* single-VDIBA oscillator for [dict get $sizing target freq_hz] Hz, needs cgm_bias"]
+        "* single-VDIBA oscillator for [dict get $sizing target freq_hz] Hz with its amplitude regulator, needs cgm_bias"]
     return "[join $head \n]\n[subcircuit $sizing $units]\n"
 }

@@ -51,6 +51,27 @@ proc ::apasizer::ngspice::corner_header {process vdd temp {res typ} {cap typ}} {
     return [join $lines \n]
 }
 
+# Header of one mismatch sample: the corner's section rebuilt with the kit's mismatch switch on, and
+# the sample's seed
+proc ::apasizer::ngspice::mismatch_header {process vdd temp seed {res typ} {cap typ}} {
+    if {![regexp {^[1-9][0-9]*$} $seed]} {
+        error "mismatch seed '$seed' is not a whole number of one or more"
+    }
+    set lines [list "* mismatch sample $seed at $process, $vdd V, $temp C, res $res, cap $cap"]
+    set switched 0
+    foreach line [passive_section [kit_library] $process $res $cap] {
+        if {[regsub {^\.param MC_MM_SWITCH=0$} $line {.param MC_MM_SWITCH=1} line]} {
+            incr switched
+        }
+        lappend lines $line
+    }
+    if {$switched != 1} {
+        error "section $process sets MC_MM_SWITCH=0 $switched times, not once"
+    }
+    lappend lines ".option seed=$seed" ".temp $temp" ".param vdd=$vdd"
+    return [join $lines \n]
+}
+
 # Section of a kit library: the files it includes and its .param values, by name. Any other
 # line that is not a comment is refused, because a header built from the section would lose it.
 proc ::apasizer::ngspice::kit_section {library process} {

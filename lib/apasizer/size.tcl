@@ -21,6 +21,12 @@ namespace eval ::apasizer::size {
         load 0.2e-12
         supply_step 0.1
         enable 0.5e-6
+        reference 0.020
+        hold_decay 10e6
+        loop_ratio 4.0
+        damping 0.7
+        ripple_ratio 10
+        settle_band 0.05
     }
 
     # the bias cell's M1, which the pair copies at one current density
@@ -44,19 +50,47 @@ namespace eval ::apasizer::size {
         vg6_source  {model pfet_01v8 l 2 wf 6 fingers 16}
         m6_replica  {model nfet_01v8 l 0.5 wf 2 fingers 1}
         vmid_return {model nfet_01v8 l 1 wf 5 fingers 8}
+        reg_pair         {model nfet_01v8 l 1 wf 5 fingers 8}
+        reg_pair_tail    {model nfet_01v8 l 1 wf 5 fingers 8}
+        reg_replica_tail {model nfet_01v8 l 1 wf 5 fingers 4}
+        detector         {model nfet_01v8 l 1 wf 5 fingers 2}
+        detector_tail    {model nfet_01v8 l 1 wf 5 fingers 4}
+        detector_load    {model pfet_01v8_lvt l 1 wf 5 fingers 5}
+        share_diode      {model pfet_01v8_lvt l 1 wf 5 fingers 1}
+        share_copy       {model pfet_01v8_lvt l 1 wf 5 fingers 2}
+        share_sink_diode {model nfet_01v8 l 1 wf 5 fingers 1}
+        share_sink       {model nfet_01v8 l 1 wf 5 fingers 1}
+        reference_source {model pfet_01v8 l 2 wf 6 fingers 1}
+        steer            {model nfet_01v8 l 4 wf 1 fingers 1}
+        steer_clamp      {model nfet_01v8 l 1 wf 5 fingers 4}
+        enable_p         {model pfet_01v8 l 0.5 wf 1 fingers 1}
+        enable_n         {model nfet_01v8 l 0.5 wf 1 fingers 1}
+        delay_source     {model pfet_01v8 l 4 wf 1 fingers 1}
+        delay_reset      {model nfet_01v8 l 0.5 wf 1 fingers 1}
+        hold_p           {model pfet_01v8 l 0.5 wf 1 fingers 1}
+        hold_n           {model nfet_01v8 l 0.5 wf 1 fingers 1}
+        hold_switch      {model nfet_01v8 l 0.5 wf 2 fingers 1}
+        preset_source    {model pfet_01v8 l 4 wf 1 fingers 1}
+        preset_diode     {model nfet_01v8 l 4 wf 1 fingers 1}
     }
+    # regulator passives: res_xhigh_po_0p35 segments and MIM units; c_hold, c_int, r_zero and
+    # c_ripple are sized, the share copy's fingers set the reference
+    variable regulator_start {r_gate 17 r_load 6 r_zero 5 c_couple 4 c_hold 2 c_int 10 c_ripple 1 c_delay 3}
     variable decoupling {c_vmid 10 c_vg6 15 c_zref 10}
 
     # node sets for the operating point, which can otherwise settle with out below VSS
-    variable levels {vmid 0.76 a 0.76 z 0.7 zref 0.7 vg6 1.4 t 0.18 td 0.18 nt 0.6 da 0.55}
+    variable levels {vmid 0.76 a 0.76 z 0.7 zref 0.7 vg6 1.4 t 0.18 td 0.18 nt 0.6 da 0.55
+        xreg.g1 0.76 xreg.d1 1.4 xreg.d2 1.4 xreg.cm 1.4 xreg.sd 0.2 xreg.sc 0.2 xreg.rs 0.8
+        xreg.p12 1.3 xreg.pd3 1.3 xreg.nd3 0.5 xreg.vp 0.45 xreg.ss 0.0 xreg.dly 1.6 xreg.hold 0.0}
 
     # which swing eats into each device's margin: node and weight of its amplitude
     variable exposure {
         XMA {a 1.0}  XMB {z 1.0 a 0.5}  XPB {z 1.0}  XMT {a 0.5}
         XM5 {out 1.0}  XM6 {out 1.0}
     }
-    variable sections {target kit devices passives sized_for time_constants}
+    variable sections {target kit devices passives regulator sized_for time_constants}
     variable passive_keys {r1 r2 c1 c2 c_vmid c_vg6 c_zref}
+    variable regulator_keys {r_gate r_load r_zero c_couple c_hold c_int c_ripple c_delay}
 }
 
 # limits the target cannot meet stop the sizing with this error code
@@ -106,7 +140,8 @@ proc ::apasizer::size::passive_units {{path ""}} {
         set path [file join $root design passive_units.tcl]
     }
     set body [::apasizer::ngspice::read_dictionary $path]
-    foreach {key field} {res_xhigh_po_2p85 segment_length cap_mim_m3_1 side cap_mim_m3_1 max_units} {
+    foreach {key field} {res_xhigh_po_2p85 segment_length res_xhigh_po_0p35 segment_length
+            cap_mim_m3_1 side cap_mim_m3_1 max_units} {
         if {[catch {dict get $body $key $field} value] || ![::apasizer::gmid::is_positive $value]} {
             error "passive units $path: $key has no positive $field"
         }
@@ -155,6 +190,7 @@ proc ::apasizer::size::check_sizing {sizing units} {
     variable sections
     variable templates
     variable passive_keys
+    variable regulator_keys
     if {[catch {dict size $sizing}]} {
         error "the sizing is not a dictionary"
     }
@@ -169,13 +205,15 @@ proc ::apasizer::size::check_sizing {sizing units} {
         }
         check_device $role [dict get $sizing devices $role] $units
     }
-    foreach key $passive_keys {
-        if {![dict exists $sizing passives $key]} {
-            error "the sizing has no unit count for $key"
-        }
-        set count [dict get $sizing passives $key]
-        if {![regexp {^[1-9][0-9]*$} $count]} {
-            error "$key has a unit count of '$count', not a whole count of one or more"
+    foreach {section keys} [list passives $passive_keys regulator $regulator_keys] {
+        foreach key $keys {
+            if {![dict exists $sizing $section $key]} {
+                error "the sizing has no unit count for $key"
+            }
+            set count [dict get $sizing $section $key]
+            if {![regexp {^[1-9][0-9]*$} $count]} {
+                error "$key has a unit count of '$count', not a whole count of one or more"
+            }
         }
     }
     set freq [expr {[dict exists $sizing target freq_hz] ? [dict get $sizing target freq_hz] : ""}]
@@ -247,7 +285,7 @@ proc ::apasizer::size::instance_path {instance model} {
 # Operating point of the whole core, then the admittances of its active part at frequency: the
 # open copy has R1, R2, C1 and C2 removed and a, z and out held at the first copy's levels.
 # One resistor segment and one MIM unit are measured beside it at the same corner.
-proc ::apasizer::size::fit_deck {sizing units frequency} {
+proc ::apasizer::size::fit_deck {sizing units frequency {hold max}} {
     variable rules
     variable levels
     set load [dict get $rules load]
@@ -260,6 +298,19 @@ proc ::apasizer::size::fit_deck {sizing units frequency} {
     regsub -line {^XMB Z } $full {XMB ZMB } full
     regsub -line {^XPB Z } $full {XPB ZPB } full
     regsub -line {^\.ends vdiba_osc$} $full "VSMB Z ZMB 0\nVSPB ZPB Z 0\n.ends vdiba_osc" full
+    # The regulator is held, at its maximum tail as from enable until its release, or with VC at the
+    # level that gives the running tail. The operating point of the free integrator has more than
+    # one solution.
+    if {$hold eq "max"} {
+        set holding {XHS VC VDD VP VSS\1}
+    } elseif {[::apasizer::ngspice::is_number $hold]} {
+        set holding "VHOLD VC VSS $hold"
+    } else {
+        error "hold '$hold' is neither max nor a level of VC"
+    }
+    if {![regsub -line {^XHS VC HOLD VP VSS(.*)$} $full $holding full]} {
+        error "the regulator has no hold switch XHS on VC"
+    }
     set lines [list \
         ".nodeset [join $hints] v(out1)=[dict get $levels a]" \
         $full \
@@ -270,13 +321,18 @@ proc ::apasizer::size::fit_deck {sizing units frequency} {
         "VA A 0 DC 0 AC 0" "VZ Z 0 DC 0 AC 0" "VO OUT 0 DC 0 AC 0" \
         "XRP RP 0 0 sky130_fd_pr__res_xhigh_po_2p85 L=[dict get $units passive res_xhigh_po_2p85 segment_length]" \
         "VRP RP 0 0.1" \
+        "XRN RN 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=[dict get $units passive res_xhigh_po_0p35 segment_length]" \
+        "VRN RN 0 0.1" \
         "XCP CP 0 sky130_fd_pr__cap_mim_m3_1 W=[dict get $units passive cap_mim_m3_1 side] L=[dict get $units passive cap_mim_m3_1 side]" \
         "VCP CP 0 DC 0 AC 0" \
+        "XRQ RQ RQ 0 sky130_fd_pr__res_xhigh_po_2p85 L=[dict get $units passive res_xhigh_po_2p85 segment_length]" \
+        "VRQ RQ 0 DC 0 AC 0" \
         ".control" "set num_threads=1" "op"]
     foreach node {vmid vg6 z zref a t td nt da pbias nbias} {
         lappend lines "let v_$node = v(x1.$node)"
     }
     lappend lines "let v_out = v(out1)" "let idd = -i(vdd)" "let r_segment = -0.1/i(vrp)" \
+        "let r_narrow = -0.1/i(vrn)" "print r_narrow" \
         "let ota_out = i(v.x1.vspb) - i(v.x1.vsmb)" "print ota_out"
     set names {}
     foreach {instance role nodes} $::apasizer::netlist::transistors {
@@ -292,7 +348,8 @@ proc ::apasizer::size::fit_deck {sizing units frequency} {
     foreach group [lmap {a b c d e f} $names {list $a $b $c $d $e $f}] {
         lappend lines "print [join [lsearch -all -inline -not $group {}]]"
     }
-    lappend lines "alter va dc = \$&v_a" "alter vz dc = \$&v_z" "alter vo dc = \$&v_out" "alter vcp acmag = 1"
+    lappend lines "alter va dc = \$&v_a" "alter vz dc = \$&v_z" "alter vo dc = \$&v_out" "alter vcp acmag = 1" \
+        "alter vrq acmag = 1"
     foreach {source tag} {va a vz z vo out} {
         lappend lines "alter $source acmag = 1" "ac lin 1 $frequency $frequency"
         foreach {row probe} {z vz a va out vo} {
@@ -301,7 +358,8 @@ proc ::apasizer::size::fit_deck {sizing units frequency} {
         lappend lines "print y_z${tag}_re y_z${tag}_im y_a${tag}_re y_a${tag}_im y_out${tag}_re y_out${tag}_im"
         lappend lines "alter $source acmag = 0"
     }
-    lappend lines "let c_unit = imag(-i(vcp))/(2*pi*$frequency)" "print c_unit"
+    lappend lines "let c_unit = imag(-i(vcp))/(2*pi*$frequency)" "print c_unit" \
+        "let c_segment = imag(-i(vrq))/(2*pi*$frequency)" "print c_segment"
 
     # reference nodes: tau = C / G from their admittance at 1 MHz
     foreach node {vmid vg6 zref} {
@@ -315,7 +373,7 @@ proc ::apasizer::size::fit_deck {sizing units frequency} {
 }
 
 proc ::apasizer::size::fit_wanted {} {
-    set wanted {v_vmid v_vg6 v_z v_zref v_a v_t v_out idd r_segment c_unit tau_vmid tau_vg6 tau_zref ota_out}
+    set wanted {v_vmid v_vg6 v_z v_zref v_a v_t v_out idd r_segment r_narrow c_unit c_segment tau_vmid tau_vg6 tau_zref ota_out}
     foreach {instance role nodes} $::apasizer::netlist::transistors {
         foreach parameter {id vds vdsat vgs gm gds} {
             lappend wanted [string tolower $instance]_$parameter
@@ -350,6 +408,10 @@ proc ::apasizer::size::equation_values {figures sizing frequency} {
     set passives [dict get $sizing passives]
     set segment [one $figures r_segment]
     set unit [one $figures c_unit]
+    # each resistor segment's capacitance to its body, half at either end of R1 and at z for R2
+    # (zref is decoupled)
+    set body [expr {0.5 * [one $figures c_segment]}]
+    set r1_body [expr {[dict get $passives r1] * $body}]
     return [dict create \
         c1 [expr {[dict get $passives c1] * $unit}] \
         c2 [expr {[dict get $passives c2] * $unit}] \
@@ -359,13 +421,15 @@ proc ::apasizer::size::equation_values {figures sizing frequency} {
         beta [expr {$y_outz_re * $ro}] \
         ro $ro \
         go $y_zz_re \
-        ca [expr {$y_aa_im / $w}] \
-        cz [expr {$y_zz_im / $w - $cm}] \
-        cw [expr {$y_outout_im / $w - $cm}] \
+        ca [expr {$y_aa_im / $w + $r1_body}] \
+        cz [expr {$y_zz_im / $w - $cm + [dict get $passives r2] * $body}] \
+        cw [expr {$y_outout_im / $w - $cm + $r1_body}] \
         tau [expr {$y_za_im / ($w * $gm)}] \
         cm $cm \
         gao $y_outa_re \
-        gzo $y_zout_re]
+        gzo $y_zout_re \
+        ga $y_aa_re \
+        coa [expr {$y_outa_im / $w}]]
 }
 
 # complex helpers for the swing ratios
@@ -472,24 +536,26 @@ proc ::apasizer::size::analyse {figures sizing frequency} {
     dict set result r2_current [expr {([one $figures v_z] - [one $figures v_zref]) / $r2}]
     dict set result tail $tail
     dict set result idd [one $figures idd]
+    dict set result r_narrow [one $figures r_narrow]
     dict set result gm_r2 [expr {[dict get $values gm] * $r2}]
     dict set result ro_share [expr {[dict get $values ro] / ([dict get $values r1] + [dict get $values ro])}]
     dict set result pair_gm_id [expr {[one $figures xma_gm] / [one $figures xma_id]}]
     dict set result gm6 [one $figures xm6_gm]
     dict set result gds_out [expr {[one $figures xm6_gds] + [one $figures xm5_gds]}]
     dict set result levels [dict create vmid [one $figures v_vmid] vg6 [one $figures v_vg6] \
-        z [one $figures v_z] zref [one $figures v_zref] out [one $figures v_out]]
+        z [one $figures v_z] zref [one $figures v_zref] out [one $figures v_out] t [one $figures v_t]]
     return $result
 }
 
 # Runs of the fit deck at every corner, in parallel; returns corner -> figures
-proc ::apasizer::size::fit_corners {prefix sizing units corners frequency {offset 0.0}} {
+proc ::apasizer::size::fit_corners {prefix sizing units corners frequency {offset 0.0} {holds {}}} {
     set runs {}
     dict for {name corner} $corners {
         dict with corner {}
+        set hold [expr {[dict exists $holds $name] ? [dict get $holds $name] : "max"}]
         set header [::apasizer::ngspice::corner_header $process [expr {$vdd + $offset}] $temp $res $cap]
         set deck [join [list "* vdiba_osc fit at $name" $header \
-            ".include [bias_netlist]" [fit_deck $sizing $units $frequency]] \n]
+            ".include [bias_netlist]" [fit_deck $sizing $units $frequency $hold]] \n]
         lappend runs ${prefix}_$name $deck [fit_wanted]
     }
     set results [::apasizer::ngspice::run_parallel $runs]
@@ -555,7 +621,7 @@ proc ::apasizer::size::first_fit {bias devices} {
     set gm_id [gm_id_at $table [dict get $pair l] [dict get $pair wf] $density]
     set current [expr {$density * [dict get $pair wf] * [dict get $pair fingers]}]
     return [dict create gm [expr {$gm_id * $current}] beta 0.95 ro 1200.0 go 0.0 \
-        ca 0.0 cz 0.0 cw [dict get $rules load] tau 0.0 cm 0.0 gao 0.0 gzo 0.0 gm_id $gm_id]
+        ca 0.0 cz 0.0 cw [dict get $rules load] tau 0.0 cm 0.0 gao 0.0 gzo 0.0 ga 0.0 coa 0.0 gm_id $gm_id]
 }
 
 # R1, R2, C1 and C2 in whole units for the aim, from a fit
@@ -621,6 +687,236 @@ proc ::apasizer::size::size_passives {fit aim segment unit max_units} {
     return [dict create r1 $r1_count r2 $r2_count c1 $c1_count c2 [lindex $best 0]]
 }
 
+# Regulator decks. The law deck drives a around vmid with a sine at the running frequency, holds VC
+# at the running level and reads the mean currents of the share device (MR3), of the share sink
+# out of VC and of the reference source into VC, with NT held.
+proc ::apasizer::size::law_deck {sizing units frequency amplitudes level} {
+    set reg [::apasizer::netlist::regulator_subcircuit $sizing $units]
+    foreach {pattern replacement} [list \
+            {^XMR3 PD3 } "XMR3 PD3M " \
+            {^XHS VC HOLD VP VSS.*$} "VVC VC VSS $level" \
+            {^XPRF VC } "XPRF VCR " \
+            {^XNDC VC } "XNDC VCS "] {
+        if {![regsub -line $pattern $reg $replacement reg]} {
+            error "the regulator has no line like '$pattern'"
+        }
+    }
+    regsub -line {^\.ends vdiba_reg$} $reg "VM3 PD3 PD3M 0\nVRF VCR VC 0\nVSK VC VCS 0\n.ends vdiba_reg" reg
+    set lines [list $reg "VDD VDD 0 {vdd}" "VEN EN 0 {vdd}" \
+        "XB VDD 0 EN NBIAS PBIAS VMID cgm_bias" \
+        "XR VDD 0 EN NBIAS PBIAS VMID A NT vdiba_reg" "VNT NT 0 0.55" \
+        "EA A 0 VOL='v(vmid) + amp*sin(2*3.14159265358979*$frequency*time)'" \
+        ".param amp=0" ".control" "set num_threads=1"]
+    # the coupling network settles in about 1 us; the mean is taken over 10 periods after 1.5 us
+    set period [expr {1.0 / $frequency}]
+    set stop [expr {1.5e-6 + 10 * $period}]
+    foreach amplitude $amplitudes tag [lsearch -all [lrepeat [llength $amplitudes] x] x] {
+        lappend lines "alterparam amp=$amplitude" "reset" "tran 2n $stop 0 2n"
+        foreach {figure source} {share vm3 sink vsk reference vrf} {
+            lappend lines "meas tran ${figure}_$tag avg i(v.xr.$source) from=1.5u to=$stop"
+        }
+        lappend lines "print share_$tag sink_$tag reference_$tag"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The tail against the steering node VC, swept with the tail's drain held at its level
+proc ::apasizer::size::steer_deck {sizing units level folder} {
+    set devices [dict get $sizing devices]
+    set lines [list "VDD VDD 0 {vdd}" "VEN EN 0 {vdd}" "XB VDD 0 EN NBIAS PBIAS VMID cgm_bias"]
+    foreach {instance role nodes} {
+        XPT tail_source {NT PBIAS VDD VDD}  XMTI tail_input {TD NT VSS VSS}
+        XMTC tail_copy {NT VMID TD TD}  XMT tail {T NT VSS VSS}
+        XMS steer {NT VC SS SS}  XMSL steer_clamp {SS NBIAS VSS VSS}} {
+        lappend lines [::apasizer::netlist::transistor_line $instance [dict get $devices $role] $nodes]
+    }
+    lappend lines "VSS VSS 0 0" "VT T 0 $level" "VVC VC 0 0" ".control" "set num_threads=1" \
+        "dc vvc 0 1.5 0.005" "let tail = -i(vt)" "set wr_singlescale" "option numdgt=8" \
+        "wrdata [file join $folder steer.dat] tail" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The share sink per finger of the share copy against amplitude, and the mean reference current,
+# from a law run
+proc ::apasizer::size::law_curve {figures amplitudes fingers} {
+    set curve {}
+    set references {}
+    foreach amplitude $amplitudes tag [lsearch -all [lrepeat [llength $amplitudes] x] x] {
+        lappend curve $amplitude [expr {[one $figures sink_$tag] / double($fingers)}]
+        lappend references [one $figures reference_$tag]
+    }
+    return [list $curve [::apasizer::wave::mean $references]]
+}
+
+# Amplitude where the share current falls to target; the share falls as the amplitude grows
+proc ::apasizer::size::law_amplitude {curve target} {
+    foreach {a0 i0} [lrange $curve 0 end-2] {a1 i1} [lrange $curve 2 end] {
+        if {$i0 >= $target && $target > $i1} {
+            return [expr {$a0 + ($i0 - $target) / ($i0 - $i1) * ($a1 - $a0)}]
+        }
+    }
+    error "the detector's share never crosses [format %.3g $target] A over\
+        [format %.3g [lindex $curve 0]] to [format %.3g [lindex $curve end-1]] V"
+}
+
+# Slope of the share current at an amplitude, from the two points around it
+proc ::apasizer::size::law_slope {curve amplitude} {
+    foreach {a0 i0} [lrange $curve 0 end-2] {a1 i1} [lrange $curve 2 end] {
+        if {$a0 <= $amplitude && $amplitude <= $a1} {
+            return [expr {abs(($i1 - $i0) / ($a1 - $a0))}]
+        }
+    }
+    error "amplitude $amplitude is outside the law"
+}
+
+# dI_tail/dVC where the swept tail falls through current
+proc ::apasizer::size::steer_slope {path current} {
+    lassign [::apasizer::wave::read_columns $path] controls tails
+    for {set i 1} {$i < [llength $tails]} {incr i} {
+        set high [lindex $tails $i-1]
+        set low [lindex $tails $i]
+        if {$high >= $current && $current > $low} {
+            return [expr {($high - $low) / ([lindex $controls $i] - [lindex $controls $i-1])}]
+        }
+    }
+    error "the steered tail never falls to [format %.3g $current] A ([format %.3g [lindex $tails 0]] to\
+        [format %.3g [lindex $tails end]] A)"
+}
+
+# VC where the swept tail falls through current, interpolated
+proc ::apasizer::size::steer_level {path current} {
+    lassign [::apasizer::wave::read_columns $path] controls tails
+    for {set i 1} {$i < [llength $tails]} {incr i} {
+        set high [lindex $tails $i-1]
+        set low [lindex $tails $i]
+        if {$high >= $current && $current > $low} {
+            set fraction [expr {($high - $current) / ($high - $low)}]
+            return [expr {[lindex $controls $i-1] + $fraction * ([lindex $controls $i] - [lindex $controls $i-1])}]
+        }
+    }
+    error "the steered tail never falls to [format %.3g $current] A ([format %.3g [lindex $tails 0]] to\
+        [format %.3g [lindex $tails end]] A)"
+}
+
+# Steering sweeps at every corner: VC at the running tail (the maximum over gm/gm*), and the
+# steering slope there, as {holds slopes}
+proc ::apasizer::size::steer_holds {prefix sizing units corners results} {
+    set runs {}
+    dict for {name corner} $corners {
+        dict with corner {}
+        set folder [::apasizer::ngspice::folder ${prefix}_steer_$name]
+        set deck [join [list "* tail steering at $name" \
+            [::apasizer::ngspice::corner_header $process $vdd $temp $res $cap] \
+            ".include [bias_netlist]" [steer_deck $sizing $units [dict get $results $name levels t] $folder]] \n]
+        lappend runs ${prefix}_steer_$name $deck {}
+    }
+    ::apasizer::ngspice::run_parallel $runs
+    set holds [dict create]
+    set steers [dict create]
+    dict for {name result} $results {
+        set path [file join [::apasizer::ngspice::folder ${prefix}_steer_$name] steer.dat]
+        set running_tail [expr {[dict get $result tail] / [dict get $result excess]}]
+        dict set holds $name [steer_level $path $running_tail]
+        dict set steers $name [steer_slope $path $running_tail]
+    }
+    return [list $holds $steers]
+}
+
+# Reference, hold capacitor and loop of the regulator. Steering sweeps give the level of VC at the
+# running tail (the maximum over gm/gm*) at each corner, and the detector's law is run with VC held
+# there. The share copy's fingers put the regulated amplitude nearest the reference rule at tt. The
+# loop is a double integrator (the envelope and the integrator), damped by r_zero and set loop_ratio
+# times slower than the slowest growth at the maximum tail.
+proc ::apasizer::size::size_regulator {prefix sizing units corners results frequency unit per_finger} {
+    variable rules
+    lassign [steer_holds $prefix $sizing $units $corners $results] holds steers
+    set amplitudes {0 0.01 0.015 0.02 0.025 0.03 0.04 0.06}
+    set fingers [dict get $sizing devices share_copy fingers]
+    set runs {}
+    dict for {name corner} $corners {
+        dict with corner {}
+        set deck [join [list "* regulator law at $name" \
+            [::apasizer::ngspice::corner_header $process $vdd $temp $res $cap] \
+            ".include [bias_netlist]" [law_deck $sizing $units $frequency $amplitudes [dict get $holds $name]]] \n]
+        set wanted {}
+        foreach tag [lsearch -all [lrepeat [llength $amplitudes] x] x] {
+            lappend wanted share_$tag sink_$tag reference_$tag
+        }
+        lappend runs ${prefix}_law_$name $deck $wanted
+    }
+    set figures [::apasizer::ngspice::run_parallel $runs]
+
+    # Reference: whole fingers of the share copy and of the reference source. The share diode keeps
+    # its finger, so that the copy's error from its higher drain voltage stays the one the law run
+    # measured.
+    set sources [dict get $sizing devices reference_source fingers]
+    lassign [law_curve [dict get $figures ${prefix}_law_tt] $amplitudes $fingers] curve reference
+    set reference [expr {$reference / $sources}]
+    set best {}
+    for {set source 1} {$source <= 4} {incr source} {
+        for {set copy 1} {$copy <= 8} {incr copy} {
+            if {[catch {law_amplitude $curve [expr {$source * $reference / $copy}]} amplitude]} {
+                continue
+            }
+            set error [expr {abs($amplitude - [dict get $rules reference])}]
+            if {$best eq "" || $error < [lindex $best 3] - 1e-6} {
+                set best [list $copy $source $amplitude $error]
+            }
+        }
+    }
+    if {$best eq ""} {
+        limit regulator "no whole share copy and reference source put the regulated amplitude inside\
+            the detector's law at tt"
+    }
+    lassign $best copy source amplitude
+    dict set sizing devices share_copy fingers $copy
+    dict set sizing devices reference_source fingers $source
+    set ratio [expr {$copy / double($source)}]
+    set laws [dict create]
+    dict for {name corner} $corners {
+        lassign [law_curve [dict get $figures ${prefix}_law_$name] $amplitudes $fingers] corner_curve corner_reference
+        set corner_reference [expr {$corner_reference / $sources}]
+        if {[catch {law_amplitude $corner_curve [expr {$corner_reference / $ratio}]} corner_amplitude]} {
+            limit regulator "at $name: $corner_amplitude"
+        }
+        dict set laws $name [dict create amplitude $corner_amplitude reference $corner_reference \
+            share_rest [one [dict get $figures ${prefix}_law_$name] share_0] \
+            sink_rest [lindex $corner_curve 1] vc [dict get $holds $name]]
+    }
+
+    # hold capacitor: the detector tail discharges it at hold_decay
+    set detector_tail [expr {$per_finger * [dict get $sizing devices detector_tail fingers]}]
+    set hold [expr {max(1, int(floor($detector_tail / ([dict get $rules hold_decay] * $unit))))}]
+
+    # loop: the growth rate at the maximum tail, the detector's and the steering's slopes
+    set rates [dict map {name result} $results {
+        ::apasizer::equation::growth_rate [dict get $result values]
+    }]
+    lassign [worst_corner $rates least] slow_corner slow_rate
+    set loop [expr {$slow_rate / [dict get $rules loop_ratio]}]
+    set tail_max [dict get $results tt tail]
+    set tail_running [expr {$tail_max / [dict get $results tt excess]}]
+    set rate_per_amp [expr {[dict get $rates tt] / ($tail_max - $tail_running)}]
+    set detector [expr {$copy * [law_slope $curve $amplitude]}]
+    set steer [dict get $steers tt]
+    set integrator [expr {$amplitude * $rate_per_amp * $steer * $detector / ($loop ** 2)}]
+    set c_int [expr {max(1, int(round($integrator / $unit)))}]
+    set segment [dict get $results tt r_narrow]
+    set zero [expr {2.0 * [dict get $rules damping] / ($loop * $c_int * $unit)}]
+    set r_zero [expr {max(1, int(round($zero / $segment)))}]
+    set c_ripple [expr {max(1, int(round($c_int / double([dict get $rules ripple_ratio]))))}]
+    dict set sizing regulator [dict merge [dict get $sizing regulator] \
+        [dict create c_hold $hold c_int $c_int r_zero $r_zero c_ripple $c_ripple]]
+    set figures [dict create reference_a $amplitude share_ratio $ratio \
+        growth_rate $slow_rate growth_corner $slow_corner loop_hz [expr {$loop / (2 * acos(-1.0))}] \
+        detector_slope $detector steer_slope $steer rate_per_amp $rate_per_amp \
+        hold_decay [expr {$detector_tail / ($hold * $unit)}] \
+        loop_tau [expr {1.0 / ([dict get $rules damping] * $loop)}] \
+        reference_current [expr {$source * $reference}] vc_running [dict get $holds tt]]
+    return [list $sizing $figures $laws $holds]
+}
+
 # Transient of the full netlist from enable: wrdata of OUT and ngspice's fourier of the last
 # settled period, at the frequency of the mean of 20 periods before the end
 proc ::apasizer::size::transient_deck {sizing units stop folder} {
@@ -633,8 +929,13 @@ proc ::apasizer::size::transient_deck {sizing units stop folder} {
         "VEN EN 0 PWL(0 0 $enable 0 [expr {$enable + 1e-9}] {vdd})" \
         "X1 VDD 0 EN OUT vdiba_osc" "CL OUT 0 [dict get $rules load]" \
         ".control" "set num_threads=1" "set nfreqs=11" \
+        "save v(out) v(x1.a) v(x1.xreg.vc) v(x1.xreg.hold) i(vdd) @m.x1.xmt.msky130_fd_pr__[dict get $sizing devices tail model]\[id\]" \
         "tran 0.5n $stop 0 0.5n" \
         "set wr_singlescale" "option numdgt=8" "wrdata [file join $folder out.dat] v(out)" \
+        "wrdata [file join $folder a.dat] v(x1.a)" "wrdata [file join $folder vc.dat] v(x1.xreg.vc)" \
+        "wrdata [file join $folder hold.dat] v(x1.xreg.hold)" \
+        "let tail = @m.x1.xmt.msky130_fd_pr__[dict get $sizing devices tail model]\[id\]" \
+        "wrdata [file join $folder tail.dat] tail" \
         "meas tran level avg v(out) from=$window to=$stop" \
         "meas tran idd_avg avg i(vdd) from=$window to=$stop" \
         "let idd_run = -idd_avg" "print idd_run" \
@@ -648,13 +949,18 @@ proc ::apasizer::size::transient_deck {sizing units stop folder} {
         ".endc" ".end"] \n]
 }
 
-proc ::apasizer::size::transients {prefix sizing units corners names stop floor} {
+# A name in headers runs with that header instead of its corner's, as a mismatch sample does.
+proc ::apasizer::size::transients {prefix sizing units corners names stop floor {headers {}}} {
     variable rules
     set runs {}
     foreach name $names {
         dict with corners $name {}
-        set deck [join [list "* vdiba_osc transient at $name" \
-            [::apasizer::ngspice::corner_header $process $vdd $temp $res $cap] \
+        if {[dict exists $headers $name]} {
+            set header [dict get $headers $name]
+        } else {
+            set header [::apasizer::ngspice::corner_header $process $vdd $temp $res $cap]
+        }
+        set deck [join [list "* vdiba_osc transient at $name" $header \
             ".include [bias_netlist]" \
             [transient_deck $sizing $units $stop [::apasizer::ngspice::folder ${prefix}_$name]]] \n]
         lappend runs ${prefix}_$name $deck {}
@@ -673,6 +979,35 @@ proc ::apasizer::size::transients {prefix sizing units corners names stop floor}
             error "run ${prefix}_$name: no value for idd_run, see $folder/run.log"
         }
         dict set result idd $current
+        set enable [dict get $rules enable]
+        set vdd [dict get $corners $name vdd]
+        lassign [::apasizer::wave::read_columns [file join $folder hold.dat]] times hold
+        set release [::apasizer::wave::first_below $times $hold [expr {0.5 * $vdd}] $enable]
+        dict set result release [expr {$release - $enable}]
+        lassign [::apasizer::wave::read_columns [file join $folder vc.dat]] times control
+        dict set result vc_release [lindex $control [lsearch -sorted -real -bisect $times $release]]
+        lassign [::apasizer::wave::read_columns [file join $folder tail.dat]] times tail
+        dict set result tail_running [::apasizer::wave::final $times $tail $release]
+        if {[catch {::apasizer::wave::settling $times $tail [dict get $rules settle_band] $release} settling]} {
+            dict set result tail_settled 0
+        } else {
+            dict set result tail_settled 1
+            dict set result tail_settle [expr {[lindex $settling 0] - $enable}]
+        }
+
+        # the regulator has settled when every later cycle at a stays within settle_band
+        lassign [::apasizer::wave::read_columns [file join $folder a.dat]] times a
+        set at_a [::apasizer::wave::oscillation $times $a $enable 0.0 [dict get $rules settle_band]]
+        dict set result settled [dict get $at_a started]
+        if {[dict get $at_a started]} {
+            dict set result settle [dict get $at_a t_start]
+        }
+        if {[dict exists $at_a swing]} {
+            dict set result amplitude_a [expr {0.5 * [dict get $at_a swing]}]
+        }
+        if {[dict exists $result swing]} {
+            dict set result amplitude_out [expr {0.5 * [dict get $result swing]}]
+        }
         if {[dict get $result started]} {
             if {[catch {::apasizer::wave::fourier_table $log v(out)} table]} {
                 error "run ${prefix}_$name: $table, see $folder/run.log"
@@ -726,6 +1061,8 @@ proc ::apasizer::size::size {freq args} {
     variable rules
     variable templates
     variable decoupling
+    variable regulator_start
+    variable bias_m1
     set options [dict merge {prefix size transients 1 kit "" judge 1 devices {}} $args]
     if {![::apasizer::gmid::is_positive $freq]} {
         error "target frequency '$freq' is not a positive number"
@@ -739,7 +1076,12 @@ proc ::apasizer::size::size {freq args} {
     set units [::apasizer::gmid::units]
     set passive [passive_units]
     dict set units passive $passive
-    set max_units [expr {[dict get $passive cap_mim_m3_1 max_units] - [tcl::mathop::+ {*}[dict values $decoupling]]}]
+    set regulator_units 0
+    foreach key {c_couple c_hold c_int c_ripple c_delay} {
+        incr regulator_units [dict get $regulator_start $key]
+    }
+    set max_units [expr {[dict get $passive cap_mim_m3_1 max_units] - [tcl::mathop::+ {*}[dict values $decoupling]]
+        - $regulator_units}]
     set corners [corners]
     set aim [expr {[dict get $rules running_ratio] * $freq}]
 
@@ -758,7 +1100,8 @@ proc ::apasizer::size::size {freq args} {
     set converged 0
     for {set pass 1} {$pass <= [dict get $rules passes]} {incr pass} {
         set sizing [dict create target [dict create freq_hz $freq running_hz $aim] kit $kit \
-            devices $devices passives [dict merge $passives $decoupling] sized_for {} time_constants {}]
+            devices $devices passives [dict merge $passives $decoupling] regulator $regulator_start \
+            sized_for {} time_constants {}]
         set figures [fit_corners ${prefix}_pass$pass $sizing $units $corners $frequency]
         set results [dict map {corner run} $figures {
             if {[catch {analyse $run $sizing $frequency} result]} {
@@ -789,7 +1132,7 @@ proc ::apasizer::size::size {freq args} {
         }
 
         set previous [expr {[llength $history] > 1 ? [dict get [lindex $history end-1] running] : 0}]
-        set fit [dict filter [dict get $tt values] key gm beta ro go ca cz cw tau cm gao gzo]
+        set fit [dict filter [dict get $tt values] key gm beta ro go ca cz cw tau cm gao gzo ga coa]
         set next [size_passives $fit $aim [one [dict get $figures tt] r_segment] \
             [one [dict get $figures tt] c_unit] $max_units]
         if {[same_counts $next $passives]
@@ -803,6 +1146,74 @@ proc ::apasizer::size::size {freq args} {
     if {!$converged} {
         limit passes "the predicted running frequency still moved after [dict get $rules passes] passes"
     }
+
+    # regulator, around the converged core
+    set per_finger [expr {[dict get $bias current] / double([dict get $bias_m1 fingers])}]
+    set unit [one [dict get $figures tt] c_unit]
+    lassign [size_regulator ${prefix}_reg $sizing $units $corners $results $running $unit $per_finger] \
+        sizing regulated laws holds
+
+    # The running frequency is predicted with VC held where the tail is at its running level, where
+    # the OTA's own poles are lower than at the maximum tail. R1, C1 and C2 are sized again from
+    # that state's parasitics with the maximum tail's gm, and the maximum tail is fitted again
+    # whenever they change.
+    set state_frequency $running
+    set refined 0
+    for {set round 1} {$round <= [dict get $rules passes]} {incr round} {
+        set state [fit_corners ${prefix}_running$round $sizing $units $corners $state_frequency 0.0 $holds]
+        set states [dict map {corner run} $state {
+            if {[catch {analyse $run $sizing $state_frequency} result]} {
+                error "running state at $corner: $result"
+            }
+            set result
+        }]
+        set moved [expr {abs([dict get $states tt running] / $state_frequency - 1.0)}]
+        set state_frequency [dict get $states tt running]
+        set merged [dict filter [dict get $states tt values] key gm beta ro go ca cz cw tau cm gao gzo ga coa]
+        dict set merged gm [dict get $results tt values gm]
+        set next [size_passives $merged $aim [one [dict get $state tt] r_segment] \
+            [one [dict get $state tt] c_unit] $max_units]
+        lappend history [dict create pass "running $round" passives $passives running $state_frequency \
+            m6 [dict get $devices m6 model]]
+        if {[same_counts $next $passives] && $moved < [dict get $rules tolerance]} {
+            set refined 1
+            break
+        }
+        if {![same_counts $next $passives]} {
+            set passives $next
+            dict set sizing passives [dict merge $passives $decoupling]
+            set figures [fit_corners ${prefix}_refit$round $sizing $units $corners $state_frequency]
+            set results [dict map {corner run} $figures {
+                if {[catch {analyse $run $sizing $state_frequency} result]} {
+                    error "refit $round at $corner: $result"
+                }
+                set result
+            }]
+            lassign [steer_holds ${prefix}_reg$round $sizing $units $corners $results] holds
+        }
+    }
+    if {!$refined} {
+        limit passes "the running state's frequency or unit counts still moved after [dict get $rules passes] rounds"
+    }
+    set mim 0
+    foreach key {c1 c2 c_vmid c_vg6 c_zref} {
+        incr mim [dict get $sizing passives $key]
+    }
+    foreach key {c_couple c_hold c_int c_ripple c_delay} {
+        incr mim [dict get $sizing regulator $key]
+    }
+    if {$mim > [dict get $passive cap_mim_m3_1 max_units]} {
+        limit units "the core and its regulator need $mim cap_mim_m3_1 units, over the\
+            [dict get $passive cap_mim_m3_1 max_units] the unit library allows in one block"
+    }
+    set tt [dict get $results tt]
+    set frequency $state_frequency
+    dict for {corner result} $states {
+        dict set results $corner running_max [dict get $results $corner running]
+        dict set results $corner running [dict get $result running]
+        dict set results $corner running_excess [dict get $result excess]
+        dict set results $corner vc_running [dict get $holds $corner]
+    }
     if {[dict get $options judge]} {
         judge $results
     }
@@ -814,7 +1225,7 @@ proc ::apasizer::size::size {freq args} {
         dict for {corner run} $stepped {
             set moved [dict get [analyse $run $sizing $frequency] running]
             dict set steps $corner $direction \
-                [expr {100.0 * ($moved / [dict get $results $corner running] - 1.0)}]
+                [expr {100.0 * ($moved / [dict get $results $corner running_max] - 1.0)}]
         }
     }
     set tt_run [dict get $figures tt]
@@ -824,26 +1235,32 @@ proc ::apasizer::size::size {freq args} {
     }
     set values [dict get $tt values]
     set swing [dict get $tt swing]
+    set out_ratio [expr {[dict get $swing out] / [dict get $swing a]}]
     dict set sizing sized_for [dict create \
-        running_hz $running excess [dict get $tt excess] gm_boundary [dict get $tt gm_boundary] \
+        running_hz [dict get $tt running] excess [dict get $tt excess] gm_boundary [dict get $tt gm_boundary] \
         gm [dict get $values gm] beta [dict get $values beta] ro [dict get $values ro] \
         go [dict get $values go] r1 [dict get $values r1] r2 [dict get $values r2] \
         c1 [dict get $values c1] c2 [dict get $values c2] ca [dict get $values ca] \
         cz [dict get $values cz] cw [dict get $values cw] tau [dict get $values tau] \
         cm [dict get $values cm] gao [dict get $values gao] gzo [dict get $values gzo] \
-        r1_boundary [dict get $tt r1_boundary] amplitude_a [dict get $swing a] \
+        ga [dict get $values ga] coa [dict get $values coa] \
+        r1_boundary [dict get $tt r1_boundary] amplitude_a [dict get $regulated reference_a] \
         pair_gm_id_table [dict get $first gm_id] pair_gm_id [dict get $tt pair_gm_id] \
-        swing_out_pp [expr {2.0 * [dict get $swing out]}] tail [dict get $tt tail] \
+        swing_out_pp [expr {2.0 * $out_ratio * [dict get $regulated reference_a]}] tail [dict get $tt tail] \
         bias_current [dict get $bias current]]
+    dict for {key value} [dict remove $regulated reference_a] {
+        dict set sizing sized_for $key $value
+    }
+    dict set sizing sized_for mim_units $mim
     dict set sizing time_constants $constants
 
-    set report [dict create passes $history corners $results steps $steps]
+    set report [dict create passes $history corners $results steps $steps regulator $regulated laws $laws]
     if {[dict get $options transients]} {
         set slowest [tcl::mathfunc::min {*}[lmap {corner result} $results {dict get $result running}]]
         set stop [expr {[dict get $rules enable] + 5e-6 + 40.0 / (0.7 * $slowest)}]
         set stop [expr {ceil($stop * 1e7) / 1e7}]
         dict set report transients [transients ${prefix}_tran $sizing $units $corners \
-            {tt ss_cold ff_hot ss_cold_rc_high ff_hot_rc_low} $stop [expr {0.5 * 2.0 * [dict get $swing out]}]]
+            [dict keys $corners] $stop [expr {0.5 * [dict get $sizing sized_for swing_out_pp]}]]
         dict set report stop $stop
     }
     return [list $sizing $report]

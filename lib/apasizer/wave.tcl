@@ -78,10 +78,13 @@ proc ::apasizer::wave::mean {values} {
 
 # Frequency, settled swing and start-up after enable. The level is the mean over the last
 # quarter of the run. The oscillator counts as started only if its settled swing reaches floor
-# and the last cycles are not shrinking; otherwise started is 0 and t_start runs to the end.
-proc ::apasizer::wave::oscillation {times values enable floor} {
-    variable band
+# and the last cycles are not shrinking; otherwise started is 0 and t_start runs to the end. band
+# defaults to the start-up's 10%.
+proc ::apasizer::wave::oscillation {times values enable floor {band ""}} {
     variable settled_cycles
+    if {$band eq ""} {
+        set band $::apasizer::wave::band
+    }
     set stop [lindex $times end]
     set tail_start [expr {$stop - 0.25 * ($stop - $enable)}]
     set tail {}
@@ -153,4 +156,50 @@ proc ::apasizer::wave::fourier_table {log vector} {
     return [dict create thd_pct [expr {double($thd)}] \
         hd2_pct [expr {100.0 * [lindex $magnitudes 2] / $fundamental}] \
         hd3_pct [expr {100.0 * [lindex $magnitudes 3] / $fundamental}]]
+}
+
+# Mean over the last quarter of the run after start
+proc ::apasizer::wave::final {times values start} {
+    set stop [lindex $times end]
+    set from [expr {$stop - 0.25 * ($stop - $start)}]
+    set tail {}
+    foreach t $times v $values {
+        if {$t >= $from} {
+            lappend tail $v
+        }
+    }
+    if {[llength $tail] == 0} {
+        error "no samples after [format %.4g $from] s"
+    }
+    return [mean $tail]
+}
+
+# Time after which every sample stays within band of the final value, searched from start; a
+# waveform still outside the band in its last quarter has not settled and is an error
+proc ::apasizer::wave::settling {times values band start} {
+    set settled [final $times $values $start]
+    set limit [expr {$band * abs($settled)}]
+    set stop [lindex $times end]
+    set quarter [expr {$stop - 0.25 * ($stop - $start)}]
+    set last $start
+    foreach t $times v $values {
+        if {$t >= $start && abs($v - $settled) > $limit} {
+            if {$t >= $quarter} {
+                error "still [format %.3g [expr {abs($v - $settled) / abs($settled)}]] off its final value\
+                    at [format %.4g $t] s"
+            }
+            set last $t
+        }
+    }
+    return [list $last $settled]
+}
+
+# First time at or after start where the waveform is below level
+proc ::apasizer::wave::first_below {times values level start} {
+    foreach t $times v $values {
+        if {$t >= $start && $v < $level} {
+            return $t
+        }
+    }
+    error "never below $level after [format %.4g $start] s"
 }

@@ -9,7 +9,7 @@ from conftest import ROOT, equation
 
 s = sympy.Symbol("s")
 POSITIVE = ("c1", "c2", "r1", "r2", "gm", "beta", "ro", "go", "ca", "cz", "cm")
-SIGNED = ("cw", "tau", "gao", "gzo")
+SIGNED = ("cw", "tau", "gao", "gzo", "ga", "coa")
 SYMBOLS = {name: sympy.Symbol(name, positive=True) for name in POSITIVE}
 SYMBOLS.update({name: sympy.Symbol(name, real=True) for name in SIGNED})
 Z, A, OUT = range(3)
@@ -17,15 +17,19 @@ Z, A, OUT = range(3)
 # cw and gao of the first two are negative, c1 sits above c2 in the second and its a3 is negative
 FITTED = {"c1": "0.82e-12", "c2": "4.9e-12", "r1": "8300", "r2": "62600", "gm": "404e-6",
           "beta": "0.955", "ro": "472", "go": "5.2e-6", "ca": "0.24e-12", "cz": "0.11e-12",
-          "cw": "-10e-15", "tau": "1.1e-9", "cm": "40e-15", "gao": "-40e-6", "gzo": "3.5e-6"}
+          "cw": "-10e-15", "tau": "1.1e-9", "cm": "40e-15", "gao": "-40e-6", "gzo": "3.5e-6",
+          "ga": "3.2e-6", "coa": "0.8e-12"}
 SWAPPED = {"c1": "5.2e-12", "c2": "1.3e-12", "r1": "12000", "r2": "47000", "gm": "520e-6",
            "beta": "0.97", "ro": "800", "go": "1e-6", "ca": "0.15e-12", "cz": "0.5e-12",
-           "cw": "-80e-15", "tau": "2.5e-9", "cm": "60e-15", "gao": "-70e-6", "gzo": "-4e-6"}
+           "cw": "-80e-15", "tau": "2.5e-9", "cm": "60e-15", "gao": "-70e-6", "gzo": "-4e-6",
+           "ga": "-1e-6", "coa": "-0.3e-12"}
 UNEQUAL = {"c1": "1e-12", "c2": "6e-12", "r1": "9000", "r2": "60000", "gm": "300e-6",
            "beta": "0.9", "ro": "1500", "go": "2e-6", "ca": "0.3e-12", "cz": "0.4e-12",
-           "cw": "0.25e-12", "tau": "0.4e-9", "cm": "25e-15", "gao": "15e-6", "gzo": "-2e-6"}
+           "cw": "0.25e-12", "tau": "0.4e-9", "cm": "25e-15", "gao": "15e-6", "gzo": "-2e-6",
+           "ga": "0", "coa": "0"}
 CASES = {"fitted": FITTED, "swapped": SWAPPED, "unequal": UNEQUAL}
-NO_FIT = {"tau": "0", "cm": "0", "gao": "0", "gzo": "0"}
+NO_FIT = {"tau": "0", "cm": "0", "gao": "0", "gzo": "0", "ga": "0", "coa": "0"}
+REGULATOR = ("ga", "coa")
 
 
 def admittance(x, gm_of_s, module):
@@ -60,6 +64,10 @@ def admittance(x, gm_of_s, module):
     between(Z, OUT, x["s"] * x["cm"])
     drawn(OUT, A, x["gao"])
     drawn(Z, OUT, x["gzo"])
+
+    # the regulator's coupling network on a, and the capacitive part of out's current per volt at a
+    between(A, None, x["ga"])
+    drawn(OUT, A, x["s"] * x["coa"])
     return matrix
 
 
@@ -94,13 +102,16 @@ def tcl(body, values):
 
 def test_normalisation():
     x = SYMBOLS
+    # the hand forms below leave out the regulator's two terms
+    without = {x[name]: 0 for name in REGULATOR}
+    coefficients = [coefficient.subs(without) for coefficient in COEFFICIENTS]
     a0 = (1 + x["go"] * x["r2"]) * (1 + x["ro"] * x["gao"]) + x["beta"] * x["r2"] * (x["gm"] - x["gzo"])
-    assert sympy.expand(COEFFICIENTS[0] - a0) == 0
+    assert sympy.expand(coefficients[0] - a0) == 0
 
     sums = (x["c2"] + x["cz"] + x["cm"], x["c1"] + x["ca"] + x["c2"])
     a3 = x["r1"] * x["r2"] * x["ro"] * ((x["cw"] + x["cm"]) * (
         sums[0] * sums[1] - x["c2"] ** 2 + x["gm"] * x["tau"] * x["c2"]) - x["cm"] ** 2 * sums[1])
-    assert sympy.expand(COEFFICIENTS[3] - a3) == 0
+    assert sympy.expand(coefficients[3] - a3) == 0
 
     no_fit = {x[name]: 0 for name in NO_FIT}
     assert sympy.expand(COEFFICIENTS[0].subs(no_fit) - (1 + x["go"] * x["r2"] + x["beta"] * x["gm"] * x["r2"])) == 0
@@ -168,7 +179,8 @@ AXIS_CASES = {
     "fitted": FITTED,
     "no_fit": dict(FITTED, cw="0", **NO_FIT),
     "cw_only": dict(FITTED, **NO_FIT),
-    "tau_only": dict(FITTED, cw="0", cm="0", gao="0", gzo="0"),
+    "tau_only": dict(FITTED, cw="0", cm="0", gao="0", gzo="0", ga="0", coa="0"),
+    "regulator_only": dict(FITTED, cw="0", tau="0", cm="0", gao="0", gzo="0"),
     "swapped": SWAPPED,
 }
 
