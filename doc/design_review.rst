@@ -24,7 +24,7 @@ open finding has a row in signoff/pending.
      - With M6's gate at VDD the buffer current follows VDD/2 - VTH, so Ro ran from 1.5 to 4.5 kOhm across corners and no single R1 met both the startup and thd rows.
      - serious
      - M6's gate is driven from vg6, a replica one VGS above vmid carrying a current mirrored from cgm_bias.
-     - covered for the sizing by its margin report (doc/vdiba_osc.md): gm/gm* 1.581 to 1.749 and Ro/(R1 + Ro) 0.049 to 0.059 over the ten locked corners. The osc bench is not built and stands in the pending row.
+     - covered for the sizing by its margin report (doc/vdiba_osc.md): gm/gm* at the maximum tail 1.534 to 1.693 and Ro/(R1 + Ro) 0.049 to 0.059 over the ten locked corners. The osc bench is not built and stands in the pending row.
    * - DR3
      - A 100 mV supply step changed Ro by 16 to 19% and the frequency by 4.8 to 6.7% at tt, and by 13% at ss_cold.
      - serious
@@ -93,7 +93,7 @@ Second round: the mid-rail reference and the amplitude regulator
 -----------------------------------------------------------------
 
 The second round reviewed the vmid replica and the amplitude regulator. DR13 to DR15 are about the
-regulator, which is not built yet, so each has a pending row.
+regulator, which is now built as its own subcircuit (doc/vdiba_osc.md, "Amplitude regulator").
 
 .. list-table::
    :header-rows: 1
@@ -118,29 +118,28 @@ regulator, which is not built yet, so each has a pending row.
      - A hand-sized pair's gm/gm* spread from 0.94 to 1.07 over the corners, from M1 near moderate inversion and a tail at a lower drain voltage than the device it copies.
      - moderate
      - M1 and the pair nearer weak inversion, the tail at its copy's drain voltage, and a maximum-tail gm/gm* between 1.3 and 2 at every corner.
-     - covered by the sizing's per-corner report: gm/gm* 1.581 to 1.749 over the ten locked corners. The tail copies XMTI through the loop XMTC, so both sit at one drain voltage. The pair runs at M1's current density (gm/ID 21.1 at tt), because a lower density would also need a wider M1 in cgm_bias.
+     - covered by the sizing's per-corner report: gm/gm* at the maximum tail 1.534 to 1.693 over the ten locked corners. The tail copies XMTI through the loop XMTC, so both sit at one drain voltage. The pair runs at M1's current density (gm/ID 21.1 at tt), because a lower density would also need a wider M1 in cgm_bias.
    * - DR13
      - A detector referred to vmid reads the OTA's offset as amplitude.
      - serious
      - The detector senses a against its own mean, after amplification.
-     - open (the regulator is not built)
+     - covered. The swing at a reaches the preamplifier through a coupling capacitor (XCC) whose gate side returns to vmid through XRG, so the OTA's offset never reaches it, and the preamplifier's gain of about 3.7 a side comes before the share detector. The regulated amplitude lies 5 to 7% above the law runs at all ten corners and within 20% of a hand calculation at tt (tests/regulator_report.test, regrep-amplitude-law and regrep-amplitude-hand: hand formula 23.9 mV, transient 27.8 mV). Under mismatch the amplitude at a spreads from 21.7 to 34.0 mV at tt, 20.3 to 32.4 mV at ff_cold and 19.2 to 31.3 mV at fs_cold_high over 20 fixed seeds each, against 27.8, 26.4 and 25.3 mV without mismatch, and every sample starts (studies/regulator_mismatch.tcl, studies/regulator_mismatch.md). The detector's offset still moves the amplitude by about a fifth either way, and 6 of the 60 samples go over 5% THD (vdiba_osc:spec:thd_mismatch in signoff/pending).
    * - DR14
      - A slow peak hold and integrator windup stop the oscillation after start-up.
      - serious
      - The detector decays as fast as it attacks, and the integrator is held at the maximum tail until the detector first reaches the reference.
-     - open (the regulator is not built)
+     - covered by the sizing's transients from enable at all ten corners (make size, doc/vdiba_osc.md): every corner starts 1.66 to 3.16 us after EN and settles without sustained ringing. The hold capacitor discharges at 12.2 V/us at tt, against the 0.2 V/us asked. VC is tied to its preset until a delayed release, and below the reference the integrator pulls VC down toward the maximum tail, so the overshoot at release cannot wind it past the running level. All 60 mismatch samples at tt, ff_cold and fs_cold_high start within 3.59 us of EN and their tails settle (studies/regulator_mismatch.md). The osc bench's startup row at every corner and sample is still to come (vdiba_osc:spec:startup and startup_mismatch in signoff/pending).
    * - DR15
      - A tail split into a fixed and a regulated part lets the half-width fault escape.
      - serious
      - All of the tail flows through one device whose mirror input current the regulator sets.
-     - open for the regulator. The sizing keeps the tail in one device (XMT) with one mirror input (XPT), and oscillator.test's osc-half-tail shows the plain core with XMT at half width does not start within 5 us at tt.
+     - covered. All of the tail flows through XMT, and the regulator draws part of XPT's current out of the one mirror input NT, at most what the NBIAS copy XMSL allows. The maximum-tail gm/gm* is 1.53 to 1.69 at the ten corners, under 2. tests/oscillator.test's osc-half-tail shows the regulated netlist with XMT at half width does not start within 5 us at tt. studies/regulator_faults.tcl applies the same patch, and R1 at 2 segments under the maximum-tail boundary, to copies of the sizing, and neither starts at any of the ten corners within 12.6 us of EN (studies/regulator_faults.md).
 
 Third round: findings from the first results
 --------------------------------------------
 
 The third round read the landed sizing and the sign-off run against the plan. DR16 and DR17 are about
-the regulator, which is not built yet, so each has a pending row. DR18 changed the specification's
-corner list.
+the regulator, which is now built. DR18 changed the specification's corner list.
 
 .. list-table::
    :header-rows: 1
@@ -155,12 +154,12 @@ corner list.
      - With an ideal regulator on the landed sizing at tt, the rise of a from 0 to 0.76 V after EN read as a swing of several hundred millivolts, wound the integrator to its floor within about 2 us and kept the core silent until about 18 us after EN.
      - serious
      - The regulator stays held at the maximum tail until the bias cell and vmid have settled (a delayed enable), and only then may the detector's first crossing of the reference release it.
-     - open (the regulator is not built)
+     - covered by the sizing's transients from enable with every node at rest at all ten corners: the release comes 0.78 to 1.39 us after EN, after the 0.67 us that vmid needs (five of its time constants), and every corner starts (doc/vdiba_osc.md). The osc bench's startup row is still to come.
    * - DR17
      - The same trial held a at 40 mV and gave 5.1% THD at tt (HD2 4.8%) and 7.0% at ss_cold.
      - serious
      - The reference amplitude comes from a simulated THD sweep against amplitude at the worst corner, with a third of the row as margin, or the buffer's second harmonic is reduced first.
-     - open (the regulator is not built)
+     - open. A sweep of the share mirror's fingers at ss_cold and ff_hot_rc_low (tclsh studies/regulator_thd_sweep.tcl, doc/vdiba_osc.md) shows THD growing with the amplitude, nearly all of it second harmonic, and no setting that starts keeps the 3.33% that leaves a third of the row at ss_cold (3.36% at 14.6 mV with 5 to 3). The sized reference, 2 to 1 with 26.1 mV at a at tt, gives 3.28 to 4.21% THD at the ten corners, under the 5% row but over the margin at eight of them, and 6 of 60 mismatch samples go over 5% (studies/regulator_mismatch.md). A smaller reference loses the share margin that keeps every mismatch sample starting. The buffer's second harmonic is the remaining lever, and the osc bench's thd row is still to come.
    * - DR18
      - Every signed-off corner ran res_xhigh_po and cap_mim_m3_1 at their typical values, although the kit's passive corners alone move the frequency from about 0.81 to 1.28 times.
      - serious

@@ -5,9 +5,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require apasizer
+source [file join $root studies study_common.tcl]
 
-set units [apasizer::gmid::units]
-dict set units passive [apasizer::size::passive_units]
+set units [::study::units]
 set sizing [apasizer::size::read_sizing [file join $root design vdiba_osc.size] $units]
 set report [apasizer::ngspice::read_file [file join $root build size report.tcl]]
 set corners [apasizer::size::corners]

@@ -1,19 +1,20 @@
 # THD against the regulated amplitude (design review DR17): the sized netlist with other whole
-# finger counts of the share copy and the reference source, at the corners of the largest THD.
+# finger counts of the share copy and the reference source, at ss_cold (the largest THD of the
+# sized design) and ff_hot_rc_low (its largest amplitude).
 # Usage: tclsh studies/regulator_thd_sweep.tcl (after make size; runs build/runs/study_thd_*)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require apasizer
+source [file join $root studies study_common.tcl]
 
-set units [apasizer::gmid::units]
-dict set units passive [apasizer::size::passive_units]
+set units [::study::units]
 set sizing [apasizer::size::read_sizing [file join $root design vdiba_osc.size] $units]
 set all [apasizer::size::corners]
 set floor [expr {0.25 * [dict get $sizing sized_for swing_out_pp]}]
 
 # copy and source fingers, smallest amplitude first
-set settings {{4 3} {5 3} {2 1} {7 3} {3 1} {4 1}}
+set settings {{4 3} {5 3} {7 4} {2 1} {7 3} {3 1} {4 1}}
 set results [dict create]
 foreach setting $settings {
     lassign $setting copy source

@@ -79,7 +79,10 @@ proc hand_amplitude {} {
     set half [expr {0.5 * $per_finger * [dict get $devices reg_pair_tail fingers]}]
     set pair_width [expr {[dict get $pair wf] * [dict get $pair fingers]}]
     set gm_id [table_at nfet_01v8 [dict get $pair l] [dict get $pair wf] gm_id [expr {$half / $pair_width}]]
-    set load [expr {[dict get $sizing regulator r_load] * [dict get $report corners tt r_narrow]}]
+    # each output sees its load in parallel with its half of the midpoint divider
+    set segment [dict get $report corners tt r_narrow]
+    set load [expr {1.0 / (1.0 / ([dict get $sizing regulator r_load] * $segment)
+        + 1.0 / ([dict get $sizing regulator r_mid] * $segment))}]
     set unit [expr {[dict get $sizing sized_for c1] / [dict get $sizing passives c1]}]
     set couple [expr {[dict get $sizing regulator c_couple] * $unit}]
     set input [expr {$pair_width * [table_at nfet_01v8 [dict get $pair l] [dict get $pair wf] cgg_per_w [expr {$half / $pair_width}]]}]

@@ -41,8 +41,6 @@ namespace eval ::apasizer::netlist {
         XMD1 reg_pair         {D1 G1 SD SD}
         XMD2 reg_pair         {D2 VMID SD SD}
         XMDT reg_pair_tail    {SD NBIAS VSS VSS}
-        XMD3 reg_pair         {CM VMID SC SC}
-        XMCT reg_replica_tail {SC NBIAS VSS VSS}
         XMR1 detector         {P12 D1 RS RS}
         XMR2 detector         {P12 D2 RS RS}
         XMR3 detector         {PD3 CM RS RS}
@@ -69,7 +67,8 @@ namespace eval ::apasizer::netlist {
         XRG  r_gate  G1 VMID
         XRL1 r_load  VDD D1
         XRL2 r_load  VDD D2
-        XRL3 r_load  VDD CM
+        XRM1 r_mid   D1 CM
+        XRM2 r_mid   D2 CM
         XRZ  r_zero  VC CI
     }
     variable regulator_capacitors {

@@ -22,6 +22,7 @@ namespace eval ::apasizer::size {
         supply_step 0.1
         enable 0.5e-6
         reference 0.020
+        share_margin 0.4
         hold_decay 10e6
         loop_ratio 4.0
         damping 0.7
@@ -52,7 +53,6 @@ namespace eval ::apasizer::size {
         vmid_return {model nfet_01v8 l 1 wf 5 fingers 8}
         reg_pair         {model nfet_01v8 l 1 wf 5 fingers 8}
         reg_pair_tail    {model nfet_01v8 l 1 wf 5 fingers 8}
-        reg_replica_tail {model nfet_01v8 l 1 wf 5 fingers 4}
         detector         {model nfet_01v8 l 1 wf 5 fingers 2}
         detector_tail    {model nfet_01v8 l 1 wf 5 fingers 4}
         detector_load    {model pfet_01v8_lvt l 1 wf 5 fingers 5}
@@ -75,12 +75,12 @@ namespace eval ::apasizer::size {
     }
     # regulator passives: res_xhigh_po_0p35 segments and MIM units; c_hold, c_int, r_zero and
     # c_ripple are sized, the share copy's fingers set the reference
-    variable regulator_start {r_gate 17 r_load 6 r_zero 5 c_couple 4 c_hold 2 c_int 10 c_ripple 1 c_delay 3}
+    variable regulator_start {r_gate 17 r_load 8 r_mid 24 r_zero 5 c_couple 4 c_hold 2 c_int 10 c_ripple 1 c_delay 3}
     variable decoupling {c_vmid 10 c_vg6 15 c_zref 10}
 
     # node sets for the operating point, which can otherwise settle with out below VSS
     variable levels {vmid 0.76 a 0.76 z 0.7 zref 0.7 vg6 1.4 t 0.18 td 0.18 nt 0.6 da 0.55
-        xreg.g1 0.76 xreg.d1 1.4 xreg.d2 1.4 xreg.cm 1.4 xreg.sd 0.2 xreg.sc 0.2 xreg.rs 0.8
+        xreg.g1 0.76 xreg.d1 1.4 xreg.d2 1.4 xreg.cm 1.4 xreg.sd 0.2 xreg.rs 0.8
         xreg.p12 1.3 xreg.pd3 1.3 xreg.nd3 0.5 xreg.vp 0.45 xreg.ss 0.0 xreg.dly 1.6 xreg.hold 0.0}
 
     # which swing eats into each device's margin: node and weight of its amplitude
@@ -90,7 +90,13 @@ namespace eval ::apasizer::size {
     }
     variable sections {target kit devices passives regulator sized_for time_constants}
     variable passive_keys {r1 r2 c1 c2 c_vmid c_vg6 c_zref}
-    variable regulator_keys {r_gate r_load r_zero c_couple c_hold c_int c_ripple c_delay}
+    variable regulator_keys {r_gate r_load r_mid r_zero c_couple c_hold c_int c_ripple c_delay}
+    # .option lines of the fit deck, tried in turn at a corner whose operating point is stray (see
+    # fit_corners). More gmin steps, because the default dynamic stepping can run a res_xhigh_po body
+    # out of range, and a shunt on every node. Each was seen to fail where another holds: without a
+    # shunt, pass 1 at tt settled with z at -1.08 V; with 1 TOhm, the running state at sf_hot_low
+    # settled with z at 3.32 V; 10 GOhm held at both.
+    variable convergence_aids {{gminsteps=20 rshunt=1e10} {gminsteps=20} {gminsteps=20 rshunt=1e12}}
 }
 
 # limits the target cannot meet stop the sizing with this error code
@@ -285,9 +291,13 @@ proc ::apasizer::size::instance_path {instance model} {
 # Operating point of the whole core, then the admittances of its active part at frequency: the
 # open copy has R1, R2, C1 and C2 removed and a, z and out held at the first copy's levels.
 # One resistor segment and one MIM unit are measured beside it at the same corner.
-proc ::apasizer::size::fit_deck {sizing units frequency {hold max}} {
+proc ::apasizer::size::fit_deck {sizing units frequency {hold max} {aid {}}} {
     variable rules
     variable levels
+    variable convergence_aids
+    if {$aid eq ""} {
+        set aid [lindex $convergence_aids 0]
+    }
     set load [dict get $rules load]
     set hints {}
     dict for {node level} $levels {
@@ -312,6 +322,7 @@ proc ::apasizer::size::fit_deck {sizing units frequency {hold max}} {
         error "the regulator has no hold switch XHS on VC"
     }
     set lines [list \
+        ".option $aid" \
         ".nodeset [join $hints] v(out1)=[dict get $levels a]" \
         $full \
         [::apasizer::netlist::subcircuit $sizing $units 1] \
@@ -492,15 +503,28 @@ proc ::apasizer::size::predict {values} {
         excess [expr {[dict get $values gm] / $gm_boundary}]]
 }
 
+# The first core node whose operating level lies outside VSS - 10 mV to 2 V, as {node level}, or
+# empty when every level is inside. A missing or garbled level is an error.
+proc ::apasizer::size::stray_level {figures} {
+    foreach node {vmid vg6 z zref a t out} {
+        set level [one $figures v_$node]
+        if {![::apasizer::ngspice::is_number $level]} {
+            error "the operating level of $node '$level' is not a number"
+        }
+        if {$level < -0.01 || $level > 2.0} {
+            return [list $node $level]
+        }
+    }
+    return {}
+}
+
 # Figures of one corner's run: prediction, margins, currents
 proc ::apasizer::size::analyse {figures sizing frequency} {
     variable rules
     variable exposure
-    foreach node {vmid vg6 z zref a t out} {
-        set level [one $figures v_$node]
-        if {$level < -0.01 || $level > 2.0} {
-            error "the operating point puts $node at $level V"
-        }
+    set stray [stray_level $figures]
+    if {$stray ne ""} {
+        error "the operating point puts [lindex $stray 0] at [lindex $stray 1] V"
     }
     set values [equation_values $figures $sizing $frequency]
     set result [predict $values]
@@ -548,20 +572,42 @@ proc ::apasizer::size::analyse {figures sizing frequency} {
 }
 
 # Runs of the fit deck at every corner, in parallel; returns corner -> figures
+# A corner whose operating point lands on a stray solution (a core node outside the supply) is run
+# again with the next aid; the last aid's result stands, and analyse stops on it. The figures of
+# each corner name the aid they were run with, as convergence_aid.
 proc ::apasizer::size::fit_corners {prefix sizing units corners frequency {offset 0.0} {holds {}}} {
-    set runs {}
-    dict for {name corner} $corners {
-        dict with corner {}
-        set hold [expr {[dict exists $holds $name] ? [dict get $holds $name] : "max"}]
-        set header [::apasizer::ngspice::corner_header $process [expr {$vdd + $offset}] $temp $res $cap]
-        set deck [join [list "* vdiba_osc fit at $name" $header \
-            ".include [bias_netlist]" [fit_deck $sizing $units $frequency $hold]] \n]
-        lappend runs ${prefix}_$name $deck [fit_wanted]
-    }
-    set results [::apasizer::ngspice::run_parallel $runs]
+    variable convergence_aids
     set figures [dict create]
-    dict for {name corner} $corners {
-        dict set figures $name [dict get $results ${prefix}_$name]
+    set pending [dict keys $corners]
+    set step 0
+    foreach aid $convergence_aids {
+        set runs {}
+        foreach name $pending {
+            set corner [dict get $corners $name]
+            dict with corner {}
+            set hold [expr {[dict exists $holds $name] ? [dict get $holds $name] : "max"}]
+            set header [::apasizer::ngspice::corner_header $process [expr {$vdd + $offset}] $temp $res $cap]
+            set deck [join [list "* vdiba_osc fit at $name" $header \
+                ".include [bias_netlist]" [fit_deck $sizing $units $frequency $hold $aid]] \n]
+            set run [expr {$step == 0 ? "${prefix}_$name" : "${prefix}_${name}_aid$step"}]
+            lappend runs $run $deck [fit_wanted]
+        }
+        set results [::apasizer::ngspice::run_parallel $runs]
+        set again {}
+        foreach name $pending {
+            set run [expr {$step == 0 ? "${prefix}_$name" : "${prefix}_${name}_aid$step"}]
+            set result [dict get $results $run]
+            dict set result convergence_aid $aid
+            dict set figures $name $result
+            if {[stray_level $result] ne ""} {
+                lappend again $name
+            }
+        }
+        set pending $again
+        if {$pending eq ""} {
+            break
+        }
+        incr step
     }
     return $figures
 }
@@ -702,7 +748,7 @@ proc ::apasizer::size::law_deck {sizing units frequency amplitudes level} {
         }
     }
     regsub -line {^\.ends vdiba_reg$} $reg "VM3 PD3 PD3M 0\nVRF VCR VC 0\nVSK VC VCS 0\n.ends vdiba_reg" reg
-    set lines [list $reg "VDD VDD 0 {vdd}" "VEN EN 0 {vdd}" \
+    set lines [list ".option gminsteps=20" $reg "VDD VDD 0 {vdd}" "VEN EN 0 {vdd}" \
         "XB VDD 0 EN NBIAS PBIAS VMID cgm_bias" \
         "XR VDD 0 EN NBIAS PBIAS VMID A NT vdiba_reg" "VNT NT 0 0.55" \
         "EA A 0 VOL='v(vmid) + amp*sin(2*3.14159265358979*$frequency*time)'" \
@@ -854,8 +900,19 @@ proc ::apasizer::size::size_regulator {prefix sizing units corners results frequ
     lassign [law_curve [dict get $figures ${prefix}_law_tt] $amplitudes $fingers] curve reference
     set reference [expr {$reference / $sources}]
     set best {}
+    set rests [dict create]
+    dict for {name corner} $corners {
+        lassign [law_curve [dict get $figures ${prefix}_law_$name] $amplitudes $fingers] corner_curve corner_reference
+        dict set rests $name [expr {[lindex $corner_curve 1] / ($corner_reference / $sources)}]
+    }
     for {set source 1} {$source <= 4} {incr source} {
         for {set copy 1} {$copy <= 8} {incr copy} {
+            # with no swing the share copy must outdraw the reference by share_margin at every
+            # corner, or a sample whose detector offset eats the difference never settles
+            set least [tcl::mathfunc::min {*}[dict values $rests]]
+            if {$copy * $least < (1.0 + [dict get $rules share_margin]) * $source} {
+                continue
+            }
             if {[catch {law_amplitude $curve [expr {$source * $reference / $copy}]} amplitude]} {
                 continue
             }
@@ -867,9 +924,10 @@ proc ::apasizer::size::size_regulator {prefix sizing units corners results frequ
     }
     if {$best eq ""} {
         limit regulator "no whole share copy and reference source put the regulated amplitude inside\
-            the detector's law at tt"
+            the detector's law at tt with the share margin at every corner"
     }
     lassign $best copy source amplitude
+    set margin [expr {$copy * [tcl::mathfunc::min {*}[dict values $rests]] / $source - 1.0}]
     dict set sizing devices share_copy fingers $copy
     dict set sizing devices reference_source fingers $source
     set ratio [expr {$copy / double($source)}]
@@ -913,7 +971,8 @@ proc ::apasizer::size::size_regulator {prefix sizing units corners results frequ
         detector_slope $detector steer_slope $steer rate_per_amp $rate_per_amp \
         hold_decay [expr {$detector_tail / ($hold * $unit)}] \
         loop_tau [expr {1.0 / ([dict get $rules damping] * $loop)}] \
-        reference_current [expr {$source * $reference}] vc_running [dict get $holds tt]]
+        reference_current [expr {$source * $reference}] vc_running [dict get $holds tt] \
+        share_margin $margin]
     return [list $sizing $figures $laws $holds]
 }
 
@@ -953,17 +1012,19 @@ proc ::apasizer::size::transient_deck {sizing units stop folder} {
 proc ::apasizer::size::transients {prefix sizing units corners names stop floor {headers {}}} {
     variable rules
     set runs {}
-    foreach name $names {
-        dict with corners $name {}
-        if {[dict exists $headers $name]} {
-            set header [dict get $headers $name]
+    foreach run $names {
+        # the corner's own entry names its corner, which a sample's run name need not be
+        set corner [dict get $corners $run]
+        if {[dict exists $headers $run]} {
+            set header [dict get $headers $run]
         } else {
-            set header [::apasizer::ngspice::corner_header $process $vdd $temp $res $cap]
+            set header [::apasizer::ngspice::corner_header [dict get $corner process] [dict get $corner vdd] \
+                [dict get $corner temp] [dict get $corner res] [dict get $corner cap]]
         }
-        set deck [join [list "* vdiba_osc transient at $name" $header \
+        set deck [join [list "* vdiba_osc transient at $run" $header \
             ".include [bias_netlist]" \
-            [transient_deck $sizing $units $stop [::apasizer::ngspice::folder ${prefix}_$name]]] \n]
-        lappend runs ${prefix}_$name $deck {}
+            [transient_deck $sizing $units $stop [::apasizer::ngspice::folder ${prefix}_$run]]] \n]
+        lappend runs ${prefix}_$run $deck {}
     }
     # A core that never starts has no edges, so its edge measures fail and the run reports an
     # error. The waveform decides: a started core must have its fourier table.

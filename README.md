@@ -6,8 +6,8 @@ Fractional-Order Oscillator Design" (Section II.B), biased by a constant-gm cell
 supply. Today the repository holds the bias cell `cgm_bias` (schematic, layout script, bias testbench
 and its report in doc/cgm_bias.md), the tool's equation core, which gives the oscillator's start-up
 boundary and running frequency (doc/equations.md), the gm/ID tables of nfet_01v8, nfet_01v8_lvt and
-pfet_01v8 at every corner (doc/gmid.md), and the sizing of the plain oscillator core for 10 MHz with
-its generated netlist (doc/vdiba_osc.md). The amplitude regulator, the oscillator's benches and
+pfet_01v8 at every corner (doc/gmid.md), and the sizing of the oscillator core and its amplitude
+regulator for 10 MHz with their generated netlist (doc/vdiba_osc.md). The oscillator's benches and
 layout, and the later blocks are not built yet, and signoff/pending lists each of them.
 
 ## Set-up and use
@@ -34,7 +34,10 @@ The sizing runs on its own as
 and `make install-size` copies both over the committed design/vdiba_osc.size and
 netlist/vdiba_osc.spice, which signoff holds to the ones `make` builds. A target the design cannot reach
 stops with exit status 2 and names the limit. `make doc` writes the sizing's tables into
-doc/vdiba_osc.md, and `tclsh studies/buffer_thd.tcl` the buffer attempts.
+doc/vdiba_osc.md, and `tclsh studies/buffer_thd.tcl` the buffer attempts. The studies of the regulator run
+after `make size`: studies/regulator_mismatch.tcl and regulator_faults.tcl write their reports beside
+themselves, and regulator_thd_sweep.tcl and regulator_idd.tcl print the tables that doc/vdiba_osc.md
+quotes.
 
 `make signoff` runs the sign-off, `signoff run signoff/vdiba_osc.toml`. CI runs all three through
 `.ci/run`, which also installs tcllib, patch, pytest, sympy and numpy.
