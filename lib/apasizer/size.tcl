@@ -573,8 +573,7 @@ proc ::apasizer::size::analyse {figures sizing frequency} {
 
 # Runs of the fit deck at every corner, in parallel; returns corner -> figures
 # A corner whose operating point lands on a stray solution (a core node outside the supply) is run
-# again with the next aid; the last aid's result stands, and analyse stops on it. The figures of
-# each corner name the aid they were run with, as convergence_aid.
+# again with the next aid; the last aid's result stands, and analyse stops on it.
 proc ::apasizer::size::fit_corners {prefix sizing units corners frequency {offset 0.0} {holds {}}} {
     variable convergence_aids
     set figures [dict create]
@@ -582,6 +581,7 @@ proc ::apasizer::size::fit_corners {prefix sizing units corners frequency {offse
     set step 0
     foreach aid $convergence_aids {
         set runs {}
+        set run_of [dict create]
         foreach name $pending {
             set corner [dict get $corners $name]
             dict with corner {}
@@ -589,15 +589,13 @@ proc ::apasizer::size::fit_corners {prefix sizing units corners frequency {offse
             set header [::apasizer::ngspice::corner_header $process [expr {$vdd + $offset}] $temp $res $cap]
             set deck [join [list "* vdiba_osc fit at $name" $header \
                 ".include [bias_netlist]" [fit_deck $sizing $units $frequency $hold $aid]] \n]
-            set run [expr {$step == 0 ? "${prefix}_$name" : "${prefix}_${name}_aid$step"}]
-            lappend runs $run $deck [fit_wanted]
+            dict set run_of $name [expr {$step == 0 ? "${prefix}_$name" : "${prefix}_${name}_aid$step"}]
+            lappend runs [dict get $run_of $name] $deck [fit_wanted]
         }
         set results [::apasizer::ngspice::run_parallel $runs]
         set again {}
         foreach name $pending {
-            set run [expr {$step == 0 ? "${prefix}_$name" : "${prefix}_${name}_aid$step"}]
-            set result [dict get $results $run]
-            dict set result convergence_aid $aid
+            set result [dict get $results [dict get $run_of $name]]
             dict set figures $name $result
             if {[stray_level $result] ne ""} {
                 lappend again $name
@@ -905,11 +903,11 @@ proc ::apasizer::size::size_regulator {prefix sizing units corners results frequ
         lassign [law_curve [dict get $figures ${prefix}_law_$name] $amplitudes $fingers] corner_curve corner_reference
         dict set rests $name [expr {[lindex $corner_curve 1] / ($corner_reference / $sources)}]
     }
+    # with no swing the share copy must outdraw the reference by share_margin at every corner, or
+    # a sample whose detector offset eats the difference never settles
+    set least [tcl::mathfunc::min {*}[dict values $rests]]
     for {set source 1} {$source <= 4} {incr source} {
         for {set copy 1} {$copy <= 8} {incr copy} {
-            # with no swing the share copy must outdraw the reference by share_margin at every
-            # corner, or a sample whose detector offset eats the difference never settles
-            set least [tcl::mathfunc::min {*}[dict values $rests]]
             if {$copy * $least < (1.0 + [dict get $rules share_margin]) * $source} {
                 continue
             }
@@ -927,7 +925,7 @@ proc ::apasizer::size::size_regulator {prefix sizing units corners results frequ
             the detector's law at tt with the share margin at every corner"
     }
     lassign $best copy source amplitude
-    set margin [expr {$copy * [tcl::mathfunc::min {*}[dict values $rests]] / $source - 1.0}]
+    set margin [expr {$copy * $least / $source - 1.0}]
     dict set sizing devices share_copy fingers $copy
     dict set sizing devices reference_source fingers $source
     set ratio [expr {$copy / double($source)}]
