@@ -19,12 +19,12 @@ open finding has a row in signoff/pending.
      - With R2 returned to vss, the OTA supplies R2's 12.7 uA of DC, 28 to 59% of its tail, which unbalances the pair, costs gm and stopped oscillation at ff_cold and fs_cold_high.
      - serious
      - R2 returns to zref, a replica of the buffer input's DC level, and the sizing refuses an OTA DC output current over 5% of its tail at any corner.
-     - covered for the sizing by its per-corner check and report (doc/vdiba_osc.md, at most 0.39% of the tail, at ff_hot, from the zero-volt sources at the OTA's drains), and oscillator.test's osc-ota-against-r2 holds that figure to the current in R2. The osc bench at ff_cold and fs_cold_high is not built and stands in the pending row.
+     - covered for the sizing by its per-corner check and report (doc/vdiba_osc.md, at most 0.39% of the tail, at ff_hot, from the zero-volt sources at the OTA's drains), and oscillator.test's osc-ota-against-r2 holds that figure to the current in R2. In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") the schematic starts 2.74 us after EN at ff_cold and 2.93 us at fs_cold_high, with 4.15% and 3.95% THD. The extracted netlist waits for the layout.
    * - DR2
      - With M6's gate at VDD the buffer current follows VDD/2 - VTH, so Ro ran from 1.5 to 4.5 kOhm across corners and no single R1 met both the startup and thd rows.
      - serious
      - M6's gate is driven from vg6, a replica one VGS above vmid carrying a current mirrored from cgm_bias.
-     - covered for the sizing by its margin report (doc/vdiba_osc.md): gm/gm* at the maximum tail 1.534 to 1.693 and Ro/(R1 + Ro) 0.049 to 0.059 over the ten locked corners. The osc bench is not built and stands in the pending row.
+     - covered for the sizing by its margin report (doc/vdiba_osc.md): gm/gm* at the maximum tail 1.534 to 1.693 and Ro/(R1 + Ro) 0.049 to 0.059 over the ten locked corners. In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") the schematic meets the startup and thd rows at all ten corners with one R1 (4 segments): start-up 1.66 to 3.16 us, THD 3.28 to 4.20%. The extracted netlist waits for the layout.
    * - DR3
      - A 100 mV supply step changed Ro by 16 to 19% and the frequency by 4.8 to 6.7% at tt, and by 13% at ss_cold.
      - serious
@@ -34,17 +34,17 @@ open finding has a row in signoff/pending.
      - At ss, -40 C and 1.62 V the buffer ran at 10 to 17 uA with M5 cutting off on one half cycle, and THD at OUT exceeded 50%.
      - serious
      - Buffer biased from cgm_bias, isolated p-wells for NMOS bodies off vss, and a headroom check of M5, M6 and the vg6 source at every corner with nfet_01v8_lvt as first fallback.
-     - covered for the sizing by its headroom check at all ten corners, at the low point of a 40 mV swing at a carried to z and out (doc/vdiba_osc.md, least 63 mV, the tail at ss_cold). The sizing moved M6 and its replica to nfet_01v8_lvt. The osc bench at ss_cold is not built and stands in the pending row.
+     - covered for the sizing by its headroom check at all ten corners, at the low point of a 40 mV swing at a carried to z and out (doc/vdiba_osc.md, least 63 mV, the tail at ss_cold). The sizing moved M6 and its replica to nfet_01v8_lvt. The ss_cold run of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") gives 4.20% THD (4.14% HD2), the most of the ten corners, and starts 2.37 us after EN. The extracted netlist waits for the layout.
    * - DR5
      - An ideal VDIBA at 0.97 R1* rang and died, and a start-up measure without an amplitude floor read 0.03 us and passed.
      - serious
      - The settled amplitude must exceed a floor from the sizing file and must not decay, or the bench prints the whole simulated time and no frequency or THD.
-     - open
+     - covered by benches/osc_measure.tcl and tests/osc_bench.test: a ring that dies (osc-bench-ring-dies) and a flat line (osc-bench-flat) print started = 0, the whole time after EN and no other figure, and the floor (osc-bench-floor) and the decay rule (osc-bench-droop) are each tried just either side of their limit. tests/wave.test has the same cases for the sizing's transients.
    * - DR6
      - The running oscillator settles at gm*, not at the bias gm, so a design aimed at 9.6 MHz by equation (4) would run near 8.85 MHz.
      - serious
      - The equation core predicts the running frequency at gm* and the sizing aims at it.
-     - covered for the equation core by test_ideal_transient.py::test_running_frequency (the ideal tanh transient at the paper's values runs at 11.695 MHz, within 1% of the predicted 11.761 MHz) and equation.test's equation-running-paper. The sizing aims at the running frequency. Its closing transient misses the 2%: the plain core at the maximum tail runs near 4.7 MHz against 9.58 MHz predicted (oscillator.test's osc-running-against-transient, a listed miss), and the sizing's pending row holds it until the regulator.
+     - covered for the equation core by test_ideal_transient.py::test_running_frequency (the ideal tanh transient at the paper's values runs at 11.695 MHz, within 1% of the predicted 11.761 MHz) and equation.test's equation-running-paper. The sizing aims at the running frequency. With the regulator its closing transients (2 ns steps) run 0.47 to 1.94% under the prediction at nine corners and 3.02% under it at ss_cold_rc_high, and the osc bench's full form runs 2.95% under it there (doc/vdiba_osc.md, Frequency against the prediction). That corner stays a listed miss of oscillator.test (osc-running-against-transient) and in the sizing's pending row.
    * - DR7
      - A step window that starts 3 us after the step reads a node with a few microseconds of time constant half settled.
      - moderate
@@ -54,7 +54,7 @@ open finding has a row in signoff/pending.
      - R1 in 0.69 um segments has a sigma of 3.85%, which puts the frequency sigma near 3.2%.
      - moderate
      - Resistor segments are 2.85 um wide.
-     - open
+     - covered by the freq_sigma stretch row of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form): with R1 and R2 in 2.85 um segments, the frequency's sigma over its mean is 0.74% over 30 fixed-seed mismatch samples at tt on the schematic, with the kit's mismatch on every device.
    * - DR9
      - The low-resistor, low-capacitor crossing at 125 C gives about 16.2 MHz, which the plan did not expect to miss.
      - moderate
@@ -65,8 +65,9 @@ Second review of the plan
 -------------------------
 
 A second reading of the plan and the specification raised three more cases. We
-ran the shortest simulation that shows the first one. The other two are about
-benches that are not built yet, so the rule went into their pending rows.
+ran the shortest simulation that shows the first one. The other two were about
+benches that were not built then, so the rule went into their pending rows. The
+osc bench now covers case 2, and case 3 waits for the push bench.
 
 .. list-table::
    :header-rows: 1
@@ -82,8 +83,8 @@ benches that are not built yet, so the rule went into their pending rows.
      - covered. vmid now comes from the replica branch of cgm_bias, and the sizing checks XMB at the low point of the z swing at all ten corners: it keeps 348 mV above saturation at ff_hot, and 345 mV at its worst (sf_hot_low), in doc/vdiba_osc.md
    * - 2
      - The start-up time ends at the first cycle reaching 90% of the settled amplitude, so an early ring after EN that dies before the real start passes the startup row.
-     - Holds by reading the definition. The osc bench is not built.
-     - not built yet, with the rule in the osc bench's pending row
+     - Holds by reading the definition.
+     - covered. benches/osc_measure.tcl ends the start-up at the first cycle from which every later cycle stays within 10% of the settled swing. In tests/osc_bench.test, osc-bench-early-ring plants a ring after EN with a cycle inside the band and then growth that is 90% grown 4.5 us after EN, and the bench reads 4.52 us. wave.test's wave-start-after-early-ring does the same for the sizing's transients.
    * - 3
      - df_step_pct has no defined sign and push_step has only a max, so a frequency fall of 5.2% prints -5.2 and passes.
      - Holds by reading the definition. The push bench is not built.
@@ -123,12 +124,12 @@ regulator, which is now built as its own subcircuit (doc/vdiba_osc.md, "Amplitud
      - A detector referred to vmid reads the OTA's offset as amplitude.
      - serious
      - The detector senses a against its own mean, after amplification.
-     - covered. The swing at a reaches the preamplifier through a coupling capacitor (XCC) whose gate side returns to vmid through XRG, so the OTA's offset never reaches it, and the preamplifier's gain of about 3.7 a side comes before the share detector. The regulated amplitude lies 5 to 7% above the law runs at all ten corners and within 20% of a hand calculation at tt (tests/regulator_report.test, regrep-amplitude-law and regrep-amplitude-hand: hand formula 23.9 mV, transient 27.8 mV). Under mismatch the amplitude at a spreads from 21.7 to 34.0 mV at tt, 20.3 to 32.4 mV at ff_cold and 19.2 to 31.3 mV at fs_cold_high over 20 fixed seeds each, against 27.8, 26.4 and 25.3 mV without mismatch, and every sample starts (studies/regulator_mismatch.tcl, studies/regulator_mismatch.md). The detector's offset still moves the amplitude by about a fifth either way, and 6 of the 60 samples go over 5% THD (vdiba_osc:spec:thd_mismatch in signoff/pending).
+     - covered. The swing at a reaches the preamplifier through a coupling capacitor (XCC) whose gate side returns to vmid through XRG, so the OTA's offset never reaches it, and the preamplifier's gain of about 3.7 a side comes before the share detector. The regulated amplitude lies 6 to 8% above the law runs at all ten corners and within 20% of a hand calculation at tt (tests/regulator_report.test, regrep-amplitude-law and regrep-amplitude-hand: hand formula 23.9 mV, transient 28.0 mV). Under mismatch the amplitude at a spreads from 21.7 to 34.0 mV at tt, 20.3 to 32.4 mV at ff_cold and 19.2 to 31.3 mV at fs_cold_high over 20 fixed seeds each, against 27.8, 26.4 and 25.3 mV without mismatch, and every sample starts (studies/regulator_mismatch.tcl at commit a5d847b, with 0.5 ns steps, studies/regulator_mismatch.md). The detector's offset still moves the amplitude by about a fifth either way, and 6 of the 60 samples go over 5% THD (vdiba_osc:spec:thd_mismatch in signoff/pending).
    * - DR14
      - A slow peak hold and integrator windup stop the oscillation after start-up.
      - serious
      - The detector decays as fast as it attacks, and the integrator is held at the maximum tail until the detector first reaches the reference.
-     - covered by the sizing's transients from enable at all ten corners (make size, doc/vdiba_osc.md): every corner starts 1.66 to 3.16 us after EN and settles without sustained ringing. The hold capacitor discharges at 12.2 V/us at tt, against the 0.2 V/us asked. VC is tied to its preset until a delayed release, and below the reference the integrator pulls VC down toward the maximum tail, so the overshoot at release cannot wind it past the running level. All 60 mismatch samples at tt, ff_cold and fs_cold_high start within 3.59 us of EN and their tails settle (studies/regulator_mismatch.md). The osc bench's startup row at every corner and sample is still to come (vdiba_osc:spec:startup and startup_mismatch in signoff/pending).
+     - covered by the sizing's transients from enable at all ten corners (make size, doc/vdiba_osc.md): every corner starts 1.67 to 3.16 us after EN and settles without sustained ringing. The hold capacitor discharges at 12.2 V/us at tt, against the 0.2 V/us asked. VC is tied to its preset until a delayed release, and below the reference the integrator pulls VC down toward the maximum tail, so the overshoot at release cannot wind it past the running level. All 60 mismatch samples at tt, ff_cold and fs_cold_high start within 3.59 us of EN and their tails settle (studies/regulator_mismatch.md). In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") the schematic starts 1.66 to 3.16 us after EN at the ten corners and 2.40 to 2.74 us after EN in the 20 mismatch samples of startup_mismatch at tt. The extracted netlist waits for the layout.
    * - DR15
      - A tail split into a fixed and a regulated part lets the half-width fault escape.
      - serious
@@ -154,14 +155,14 @@ the regulator, which is now built. DR18 changed the specification's corner list.
      - With an ideal regulator on the landed sizing at tt, the rise of a from 0 to 0.76 V after EN read as a swing of several hundred millivolts, wound the integrator to its floor within about 2 us and kept the core silent until about 18 us after EN.
      - serious
      - The regulator stays held at the maximum tail until the bias cell and vmid have settled (a delayed enable), and only then may the detector's first crossing of the reference release it.
-     - covered by the sizing's transients from enable with every node at rest at all ten corners: the release comes 0.78 to 1.39 us after EN, after the 0.67 us that vmid needs (five of its time constants), and every corner starts (doc/vdiba_osc.md). The osc bench's startup row is still to come.
+     - covered by the sizing's transients from enable with every node at rest at all ten corners: the release comes 0.78 to 1.39 us after EN, after the 0.67 us that vmid needs (five of its time constants), and every corner starts (doc/vdiba_osc.md). The startup row of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") is met on the schematic at every corner and sample, at 3.16 us at the latest.
    * - DR17
      - The same trial held a at 40 mV and gave 5.1% THD at tt (HD2 4.8%) and 7.0% at ss_cold.
      - serious
      - The reference amplitude comes from a simulated THD sweep against amplitude at the worst corner, with a third of the row as margin, or the buffer's second harmonic is reduced first.
-     - open. A sweep of the share mirror's fingers at ss_cold and ff_hot_rc_low (tclsh studies/regulator_thd_sweep.tcl, doc/vdiba_osc.md) shows THD growing with the amplitude, nearly all of it second harmonic, and no setting that starts keeps the 3.33% that leaves a third of the row at ss_cold (3.36% at 14.6 mV with 5 to 3). The sized reference, 2 to 1 with 26.1 mV at a at tt, gives 3.28 to 4.21% THD at the ten corners, under the 5% row but over the margin at eight of them, and 6 of 60 mismatch samples go over 5% (studies/regulator_mismatch.md). A smaller reference loses the share margin that keeps every mismatch sample starting. The buffer's second harmonic is the remaining lever, and the osc bench's thd row is still to come.
+     - open. A sweep of the share mirror's fingers at ss_cold and ff_hot_rc_low (tclsh studies/regulator_thd_sweep.tcl, doc/vdiba_osc.md) shows THD growing with the amplitude, nearly all of it second harmonic, and no setting that starts keeps the 3.33% that leaves a third of the row at ss_cold (3.36% at 14.6 mV with 5 to 3). The sized reference, 2 to 1 with 26.1 mV at a at tt, gives 3.28 to 4.20% THD at the ten corners in the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench"), which meets the thd row on the schematic but keeps the margin only at ss_hot and sf_hot_low. thd_mismatch is met there too, with 4.75% in its worst sample at tt, but studies/regulator_mismatch.md found 6 of 60 samples over 5% at ff_cold and fs_cold_high. A smaller reference loses the share margin that keeps every mismatch sample starting. The buffer's second harmonic is the remaining lever.
    * - DR18
      - Every signed-off corner ran res_xhigh_po and cap_mim_m3_1 at their typical values, although the kit's passive corners alone move the frequency from about 0.81 to 1.28 times.
      - serious
      - The corner list gains ss_cold_rc_high (resistors and capacitors high) and ff_hot_rc_low (both low).
-     - covered. Our own corner headers set the passives from the kit's parameter files (tests/corners.test: one segment reads 2395 Ohm at ss_cold_rc_high against a hand value of 2395 Ohm, one MIM unit 180.0 fF at ff_hot_rc_low against 180.0 fF). The sizing runs at all ten corners and predicts 7.674 and 12.254 MHz there (doc/vdiba_osc.md). The whole sign-off run met every bias row at all ten corners on the extracted layout, with 51.6 uA against the 52 uA supply-current row at ff_hot_rc_low (doc/cgm_bias.md). The plain core at its maximum tail draws 595.9 uA running there in the sizing's transient. The osc rows at the two corners wait for the osc bench in their pending rows.
+     - covered. Our own corner headers set the passives from the kit's parameter files (tests/corners.test: one segment reads 2395 Ohm at ss_cold_rc_high against a hand value of 2395 Ohm, one MIM unit 180.0 fF at ff_hot_rc_low against 180.0 fF). The sizing runs at all ten corners and predicts 7.674 and 12.254 MHz there (doc/vdiba_osc.md). The whole sign-off run met every bias row at all ten corners on the extracted layout, with 51.6 uA against the 52 uA supply-current row at ff_hot_rc_low (doc/cgm_bias.md). The plain core at its maximum tail draws 595.9 uA running there in the sizing's transient. The osc bench meets its rows on the schematic at both corners, 7.456 MHz and 3.16 us at ss_cold_rc_high and 12.097 MHz and 466.2 uA at ff_hot_rc_low (the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench")).

@@ -97,6 +97,13 @@ test wave-read-short {fewer than three points} -body {
     apasizer::wave::read_columns [text_file two " 0.0 0.9\n 1e-9 0.91\n"]
 } -returnCodes error -match glob -result {*/two.dat holds 2 points}
 
+# a crossing inside the step that holds start lies before start and is not one
+
+test wave-crossing-straddles-start {a step from 0 to 1 us holds start at 0.7 us and a crossing at 0.5 us} -body {
+    set found [apasizer::wave::crossings {0.0 1e-6 2e-6 3e-6} {0.0 1.0 0.0 1.0} 0.5 0.7e-6]
+    list [llength $found] [near [lindex $found 0] 2.5e-6 1e-9]
+} -result {1 1}
+
 # Start-up. The envelope 1 - exp(-t/tau) reaches 90% at tau ln 10 after the start. The first cycle
 # whose peak-to-peak value is within 10% of the settled one is the cycle centred after that, and
 # its rising crossing is the start-up time, so the start lies within one period of tau ln 10.

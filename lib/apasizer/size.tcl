@@ -21,6 +21,7 @@ namespace eval ::apasizer::size {
         load 0.2e-12
         supply_step 0.1
         enable 0.5e-6
+        transient_step 2e-9
         reference 0.020
         share_margin 0.4
         hold_decay 10e6
@@ -987,7 +988,7 @@ proc ::apasizer::size::transient_deck {sizing units stop folder} {
         "X1 VDD 0 EN OUT vdiba_osc" "CL OUT 0 [dict get $rules load]" \
         ".control" "set num_threads=1" "set nfreqs=11" \
         "save v(out) v(x1.a) v(x1.xreg.vc) v(x1.xreg.hold) i(vdd) @m.x1.xmt.msky130_fd_pr__[dict get $sizing devices tail model]\[id\]" \
-        "tran 0.5n $stop 0 0.5n" \
+        "tran [dict get $rules transient_step] $stop 0 [dict get $rules transient_step]" \
         "set wr_singlescale" "option numdgt=8" "wrdata [file join $folder out.dat] v(out)" \
         "wrdata [file join $folder a.dat] v(x1.a)" "wrdata [file join $folder vc.dat] v(x1.xreg.vc)" \
         "wrdata [file join $folder hold.dat] v(x1.xreg.hold)" \

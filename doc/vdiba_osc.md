@@ -171,8 +171,8 @@ of whole fingers of the share mirror that keep the share margin, chooses the one
 amplitude nearest 20 mV at tt. 20 mV is half the 40 mV that gave 5.1% THD in the architecture's trial
 with an ideal regulator. The margin rules out 5 to 3 (22%) and 7 to 4 (28%), and
 the sizing takes 2 to 1, which puts the law amplitude at 26.1 mV at tt with a margin of 46%. The
-transients then give 3.28 to 4.21% THD (below), under the 5% row but not the third of margin that
-design review DR17 asks for, which would be 3.33%.
+osc bench then reads 3.28 to 4.20% THD over the ten corners (see Osc bench), under the 5% row but not
+the third of margin that design review DR17 asks for, which would be 3.33%.
 
 A second attempt raised the preamplifier's gain 1.5 times, with loads of 12 segments and a midpoint
 of 36, so that the same margin would hold at two thirds of the amplitude. It was run through a full
@@ -352,30 +352,32 @@ Each transient runs to 13.00 us, with EN rising at 0.5 us and every node at rest
 
 | Corner | gm/gm* at start | Release (us) | Settling (us) | Tail settled (uA) | Amplitude at a (mV) | Law amplitude (mV) | Amplitude at OUT (mV) | Start-up (us) | Predicted (MHz) | Measured (MHz) | THD (%) | HD2 (%) | IDD (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.632 | 1.09 | 2.61 | 23.6 | 27.8 | 26.1 | 29.3 | 2.57 | 9.525 | 9.350 | 3.63 | 3.55 | 289.8 |
-| ss_cold | 1.538 | 1.11 | 2.52 | 20.0 | 22.1 | 20.6 | 23.5 | 2.37 | 9.518 | 9.343 | 4.21 | 4.14 | 216.7 |
-| ss_hot | 1.630 | 0.98 | 2.38 | 30.4 | 32.2 | 30.1 | 33.6 | 2.33 | 9.574 | 9.415 | 3.28 | 3.21 | 359.7 |
-| ff_cold | 1.618 | 1.17 | 2.89 | 20.1 | 26.4 | 24.8 | 28.1 | 2.74 | 9.577 | 9.402 | 4.15 | 4.06 | 254.1 |
-| ff_hot | 1.692 | 1.02 | 2.3 | 30.2 | 36.8 | 34.8 | 38.4 | 2.16 | 9.580 | 9.425 | 3.38 | 3.27 | 397.7 |
-| ff_hot_low | 1.632 | 0.90 | 2.3 | 30.3 | 34.0 | 32.0 | 35.4 | 2.15 | 9.567 | 9.400 | 3.48 | 3.38 | 357.9 |
-| sf_hot_low | 1.626 | 0.91 | 2.29 | 30.3 | 33.1 | 31.0 | 34.4 | 2.14 | 9.568 | 9.403 | 3.30 | 3.21 | 353.4 |
-| fs_cold_high | 1.623 | 1.22 | 3.08 | 20.1 | 25.3 | 23.7 | 27.1 | 2.93 | 9.594 | 9.442 | 3.95 | 3.88 | 262.3 |
-| ss_cold_rc_high | 1.534 | 1.39 | 3.22 | 17.2 | 21.4 | 20.1 | 22.7 | 3.16 | 7.683 | 7.456 | 3.87 | 3.82 | 188.0 |
-| ff_hot_rc_low | 1.693 | 0.78 | 1.78 | 36.0 | 38.2 | 36.3 | 39.6 | 1.66 | 12.132 | 12.097 | 3.75 | 3.63 | 466.5 |
+| tt | 1.632 | 1.09 | 2.61 | 23.6 | 28.0 | 26.1 | 29.5 | 2.47 | 9.525 | 9.341 | 3.71 | 3.63 | 289.8 |
+| ss_cold | 1.538 | 1.11 | 2.53 | 20.0 | 22.3 | 20.6 | 23.6 | 2.38 | 9.518 | 9.333 | 4.29 | 4.23 | 216.7 |
+| ss_hot | 1.630 | 0.98 | 2.38 | 30.4 | 32.4 | 30.1 | 33.8 | 2.34 | 9.574 | 9.405 | 3.36 | 3.28 | 359.4 |
+| ff_cold | 1.618 | 1.17 | 2.78 | 20.1 | 26.6 | 24.8 | 28.3 | 2.74 | 9.577 | 9.392 | 4.22 | 4.13 | 253.9 |
+| ff_hot | 1.692 | 1.03 | 2.31 | 30.2 | 37.1 | 34.8 | 38.7 | 2.16 | 9.580 | 9.415 | 3.46 | 3.34 | 397.9 |
+| ff_hot_low | 1.632 | 0.90 | 2.3 | 30.3 | 34.3 | 32.0 | 35.7 | 2.15 | 9.567 | 9.390 | 3.56 | 3.46 | 358.2 |
+| sf_hot_low | 1.626 | 0.91 | 2.29 | 30.3 | 33.3 | 31.0 | 34.7 | 2.15 | 9.568 | 9.393 | 3.38 | 3.28 | 353.6 |
+| fs_cold_high | 1.623 | 1.23 | 3.09 | 20.1 | 25.5 | 23.7 | 27.3 | 2.95 | 9.594 | 9.432 | 4.03 | 3.96 | 262.9 |
+| ss_cold_rc_high | 1.534 | 1.39 | 3.22 | 17.2 | 21.6 | 20.1 | 22.8 | 3.16 | 7.683 | 7.451 | 3.92 | 3.87 | 188.0 |
+| ff_hot_rc_low | 1.693 | 0.78 | 1.78 | 36.0 | 38.5 | 36.3 | 39.9 | 1.67 | 12.132 | 12.075 | 3.78 | 3.65 | 466.7 |
 
-The largest THD is at ss_cold (4.21%), the slowest start-up at ss_cold_rc_high (3.16 us) and the largest supply current at ff_hot_rc_low (466.5 uA).
+The largest THD is at ss_cold (4.29%), the slowest start-up at ss_cold_rc_high (3.16 us) and the largest supply current at ff_hot_rc_low (466.7 uA).
 <!-- end of generated transients -->
 
 These are the sizing's own transients of the whole netlist, bias cell and regulator included, from
-EN with every node at rest (`make size`, runs build/runs/size_tran_*). Every corner starts within
-3.2 us and settles without sustained ringing, THD stays at 4.21% or less, and the supply current
-stays under 467 uA, against the 600 uA row. THD is nearly all second harmonic, and it follows the
+EN with every node at rest (`make size`, runs build/runs/size_tran_*). They run with 2 ns steps, as
+the osc bench's short form does, so they read THD about 0.08 points high and the frequency about
+0.1% low against the full form (see Osc bench). Every corner starts within 3.2 us and settles without
+sustained ringing, THD stays at 4.29% or less, and the supply current stays under 467 uA, against the
+600 uA row. THD is nearly all second harmonic, and it follows the
 regulated amplitude (see THD against amplitude below). The regulator's own share is 21.2 uA at tt
 and 33.9 uA at `ff_hot_rc_low` (`tclsh studies/regulator_idd.tcl`, an operating point of the bias
 cell and the regulator with VC at its running level). That is 1.2 uA over the architecture's budget
 line for the regulator at tt (10 to 20 uA) and inside it at the worst corner (40 uA). The regulated
-tail is 57 to 62% of the maximum. The regulated amplitude at `a` follows n UT, from 21.4 mV at
-`ss_cold_rc_high` to 38.2 mV at `ff_hot_rc_low`, and lies 5 to 7% above the law runs at every corner.
+tail is 57 to 62% of the maximum. The regulated amplitude at `a` follows n UT, from 21.6 mV at
+`ss_cold_rc_high` to 38.5 mV at `ff_hot_rc_low`, and lies 6 to 8% above the law runs at every corner.
 
 The plot below shows the tail-control node VC, the tail current and OUT at `ss_cold_rc_high`, the
 corner that settles last. It was drawn by `tclsh scripts/plot_wave.tcl doc/vdiba_osc_regulator.svg
@@ -445,16 +447,18 @@ locked corners (runs build/runs/study_fault_*, report in studies/regulator_fault
 cores). With the tail device at half width (tail_half_width.patch, 16 fingers in place of 32) and with
 R1 at 2 segments (r1_too_few_segments.patch, 0.91 of the maximum-tail boundary R1* = 4592 Ohm at tt
 and at most 0.96 of it at any corner), the oscillator does not start within 12.6 us of EN at any
-corner, so both faults are caught everywhere. They become [[fault]] entries of the osc bench, which
-is not built yet.
+corner, so both faults are caught everywhere. The same two patches are the osc bench's [[fault]]
+entries (see Osc bench).
 
 ### Frequency against the prediction
 
 The architecture asks the closing transient to agree with the equation core's running frequency
-within 2% (DR6). With the regulator it does at nine corners, where the transients run 0.29%
-(`ff_hot_rc_low`) to 1.84% (ss_cold) under the prediction (`make size`, runs
-build/runs/size_tran_*). At `ss_cold_rc_high` they run 2.95% under it (7.456 against 7.683 MHz),
-which stays a listed miss of tests/oscillator.test. Three changes to the fitted model brought the
+within 2% (DR6). With the regulator it does at nine corners, where the transients run 0.47%
+(`ff_hot_rc_low`) to 1.94% (tt, ss_cold and ff_cold) under the prediction (`make size`, runs
+build/runs/size_tran_*). At `ss_cold_rc_high` they run 3.02% under it (7.451 against 7.683 MHz),
+which stays a listed miss of tests/oscillator.test. About 0.1% of each error is the 2 ns step of
+these transients. The osc bench's full form, with 0.5 ns steps, runs 1.83% under the prediction at tt
+and 2.95% under it at `ss_cold_rc_high` (7.456 MHz). Three changes to the fitted model brought the
 error down from about 4% at every corner, each run through a full sizing:
 
 | Attempt | tt error | ss_cold_rc_high error |
@@ -468,7 +472,8 @@ the fitted model gives about 9.27 MHz at the same tail, so about 1% of the remai
 fitted model itself and the rest comes with the amplitude (the frequency fell by about 1% for every
 10 mV at `a` in trial runs at tt). The table's last row had the replica detector and 21 mV at `a` at
 tt. The midpoint detector with the 40% share margin (see Reference) settles at 27.8 mV there, and
-the error grew with it, from -1.7% to -1.83% at tt and from -2.7% to -2.95% at `ss_cold_rc_high`.
+the error grew with it, from -1.7% to -1.83% at tt and from -2.7% to -2.95% at `ss_cold_rc_high`
+(all of these with 0.5 ns steps).
 
 ### Buffer attempts
 
@@ -499,6 +504,138 @@ fingers of 2/0.5 the operating point at ff_hot settled with `z` below VSS. The d
 excess more than the buffer, because the relaxation sets in whenever the swing at `a` leaves the
 pair's linear range. None comes near the 5% THD row, and the thd row stays in signoff/pending.
 
+## Osc bench
+
+The osc bench is the sign-off's view of the running oscillator. benches/osc.sp places vdiba_osc with
+0.2 pF at OUT, holds EN low for 0.5 us, raises it in 1 ns and runs to 12.5 us with 0.5 ns steps, which
+leaves start-up plus 32 settled periods at the slowest corner with room to spare. The deck only writes
+EN, OUT and the supply current to osc_wave.dat in its run folder. The figures come from our own post
+script, benches/osc_measure.tcl, which signoff runs after each run and which uses
+lib/apasizer/wave.tcl:
+
+| Figure | Printed as | Taken from |
+|---|---|---|
+| start-up | `t_start_us` | EN crossing VDD/2 to the first cycle from which every later cycle's peak-to-peak swing at OUT stays within 10% of the settled swing |
+| settled swing | `vpp_mv` | the mean peak-to-peak swing of the last 20 cycles |
+| frequency | `f_mhz` | the last 20 periods, from interpolated crossings of OUT's mean level |
+| THD, HD2 | `thd_pct`, `hd2_pct` | harmonics 2 to 10 of the last 32 periods, resampled to 4096 points and transformed by tcllib's math::fourier |
+| supply current | `idd_ua` | the mean current of the supply source over the same 32 periods, bias cell and regulator included |
+
+Cycles run between rising crossings of OUT's time average over the last quarter of the run. The settled swing
+counts only if it is at least half the typical swing at OUT in the sizing file (`swing_out_pp`, so
+27.5 mV) and the second half of the last 20 cycles is not more than 5% below the first half (design
+review DR5). Otherwise the bench prints `t_start_us` as the whole time simulated after EN and no other
+figure, so a ring that dies fails the startup row. The other figures are also left out when fewer
+than 32 periods follow the start-up, and the bench lists them under may_fail. A waveform that is
+missing, garbled or ends before the deck's stop time makes the post script exit with an error,
+which voids the run.
+
+The measurement is tested on synthetic runs in tests/osc_bench.test, each figure once against a
+second method:
+
+| Figure | Second method | Test |
+|---|---|---|
+| start-up | a logistic envelope 90% grown 2.9 us after EN, with the start-up cycle worked out by hand (2.92 us), and the same envelope at 4.99 and 5.01 us | osc-bench-start-growth, -under-5us, -past-5us |
+| start-up after an early ring | a ring with a cycle inside the band that dies before the growth (second review, case 2) | osc-bench-early-ring |
+| frequency | a period of 104 steps of 1 ns, counted by hand (9.61538 MHz) | osc-bench-frequency |
+| THD | ngspice's `fourier` of the same simulated waveform, within 2% (4.7707% against 4.7706% in `make test`) | osc-bench-thd-against-ngspice |
+| HD2 and THD at the limit | planted second harmonics of 4.8% and 5.2% | osc-bench-hd2-either-side |
+| supply current | a rippled supply over whole periods (290 uA) and over 32.5 periods (289.021 uA by hand) | osc-bench-idd-whole-periods, -part-period |
+
+The file also tries the floor and the decay rule just either side of their limits, picks between
+unequal cycles in both orders, and feeds the post script missing, cut and garbled files, each of
+which must make it fail.
+
+CI runs the short form, benches/osc_short.sp, with 2 ns steps to 10 us (`signoff run
+signoff/vdiba_osc.toml -D form=_short`), because the full form costs about four times as much and CI
+must finish in an hour on two cores. 10 us still holds a start-up of 5 us plus 32 periods at the
+slowest corner. The table below compares the two forms.
+
+<!-- osc forms: generated by scripts/osc_table.tcl, do not edit by hand -->
+Generated by `tclsh scripts/osc_table.tcl` from build/signoff/vdiba_osc/spec/values.csv, written by `signoff run signoff/vdiba_osc.toml` (the full form), and build/signoff/vdiba_osc/faults/clean-spec/run/spec/values.csv, written by the fault check's clean run of `signoff run signoff/vdiba_osc.toml -D form=_short --only faults` (the short form).
+
+| Corner | Start-up (us), full | short | Frequency (MHz), full | short | THD (%), full | short | Supply current (uA), full | short |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.571 | 2.465 | 9.3505 | 9.3407 | 3.63 | 3.71 | 289.7 | 289.7 |
+| ss_cold | 2.374 | 2.376 | 9.3430 | 9.3333 | 4.20 | 4.29 | 216.6 | 216.7 |
+| ss_hot | 2.334 | 2.335 | 9.4150 | 9.4049 | 3.28 | 3.36 | 359.5 | 359.5 |
+| ff_cold | 2.739 | 2.740 | 9.4019 | 9.3919 | 4.15 | 4.22 | 253.7 | 253.8 |
+| ff_hot | 2.157 | 2.160 | 9.4248 | 9.4148 | 3.38 | 3.46 | 398.4 | 398.5 |
+| ff_hot_low | 2.151 | 2.153 | 9.4000 | 9.3900 | 3.48 | 3.56 | 358.3 | 358.4 |
+| sf_hot_low | 2.143 | 2.145 | 9.4030 | 9.3929 | 3.30 | 3.38 | 353.9 | 353.9 |
+| fs_cold_high | 2.933 | 2.946 | 9.4423 | 9.4323 | 3.95 | 4.03 | 262.7 | 262.8 |
+| ss_cold_rc_high | 3.162 | 3.163 | 7.4563 | 7.4512 | 3.87 | 3.92 | 188.1 | 188.1 |
+| ff_hot_rc_low | 1.663 | 1.667 | 12.0967 | 12.0749 | 3.75 | 3.80 | 466.2 | 466.2 |
+<!-- end of generated osc forms -->
+
+The short form reads 0.05 to 0.09 points more THD and a frequency 0.1 to 0.2% lower than the full
+form at every corner, and the same supply current. Its start-up agrees within 13 ns except at tt,
+where the cycle that ends the start-up is one period earlier (2.465 against 2.571 us). A figure near
+its limit in CI should be read against the full form.
+
+### Corners
+
+<!-- osc corners: generated by scripts/osc_table.tcl, do not edit by hand -->
+Generated by `tclsh scripts/osc_table.tcl` from build/signoff/vdiba_osc/spec/values.csv, written by `signoff run signoff/vdiba_osc.toml` (the full form).
+
+| Corner | Start-up (us) | Frequency (MHz) | THD (%) | Supply current (uA) |
+|---|---|---|---|---|
+| tt | 2.571 | 9.3505 | 3.63 | 289.7 |
+| ss_cold | 2.374 | 9.3430 | 4.20 | 216.6 |
+| ss_hot | 2.334 | 9.4150 | 3.28 | 359.5 |
+| ff_cold | 2.739 | 9.4019 | 4.15 | 253.7 |
+| ff_hot | 2.157 | 9.4248 | 3.38 | 398.4 |
+| ff_hot_low | 2.151 | 9.4000 | 3.48 | 358.3 |
+| sf_hot_low | 2.143 | 9.4030 | 3.30 | 353.9 |
+| fs_cold_high | 2.933 | 9.4423 | 3.95 | 262.7 |
+| ss_cold_rc_high | 3.162 | 7.4563 | 3.87 | 188.1 |
+| ff_hot_rc_low | 1.663 | 12.0967 | 3.75 | 466.2 |
+
+The latest start-up is 3.162 us at ss_cold_rc_high, the most THD 4.20% at ss_cold, the most supply current 466.2 uA at ff_hot_rc_low, the lowest frequency 7.4563 MHz at ss_cold_rc_high and the highest 12.0967 MHz at ff_hot_rc_low.
+<!-- end of generated osc corners -->
+
+The plots show OUT from enable and its spectrum at tt, drawn by `tclsh scripts/osc_plots.tcl
+build/signoff/vdiba_osc/spec/osc/tt doc/vdiba_osc` from the same run. OUT first rises with the
+regulator held at the maximum tail, grows into large cycles, and the regulator then brings the swing
+down to its settled value. The start-up ends once every cycle stays within 10% of that value.
+
+![Start-up at tt](vdiba_osc_startup.svg)
+
+![Spectrum at tt](vdiba_osc_spectrum.svg)
+
+Every row is met on the schematic at every corner. The bench's figures agree with the sizing's own
+transient of the same netlist at tt as it ran with 0.5 ns steps at commit be1cb65 (`make size`), which
+took THD from ngspice's `fourier` of the last period: 3.6307% from our coherent FFT of 32 periods
+against 3.6307% from `fourier`, and 2.5712 against 2.5715 us of start-up. The rows still stand in
+signoff/pending, because vdiba_osc has no layout and signoff holds a row to the extracted netlist.
+
+### Mismatch
+
+signoff runs the osc bench at tt for 30 fixed seeds with the kit's mismatch on. startup_mismatch
+and thd_mismatch judge 20 of them, and the freq_sigma stretch row all 30.
+
+<!-- osc mismatch: generated by scripts/osc_table.tcl, do not edit by hand -->
+Generated by `tclsh scripts/osc_table.tcl` from build/signoff/vdiba_osc/spec/values.csv, written by `signoff run signoff/vdiba_osc.toml` (the full form).
+
+| Row | Samples | Least | Mean | Greatest | Unit | Worst sample |
+|---|---|---|---|---|---|---|
+| startup_mismatch | 20 | 2.404 | 2.537 | 2.736 | us | tt sample 6 |
+| thd_mismatch | 20 | 2.63 | 3.69 | 4.75 | % | tt sample 3 |
+
+The frequency's sigma over its mean, over the 30 samples of the freq_sigma stretch row, is 0.74% (at most 3%).
+<!-- end of generated osc mismatch -->
+
+### Faults
+
+Two [[fault]] entries of signoff/vdiba_osc.toml plant a deliberate test bug in a copy of
+design/vdiba_osc.size, rebuild the netlist from it and run the startup row alone. tail_half_width
+halves the tail device (16 fingers in place of 32). r1_too_few_segments gives R1 2 segments, the
+largest whole count under the maximum-tail boundary R1* at every corner (0.91 of R1* = 4592 Ohm at tt
+and at most 0.96 of it at any corner). In the whole run both faults fail the startup row at all ten
+corners. Neither netlist settles above the 27.5 mV floor, so every run prints the whole 12.0 us
+simulated after EN, and signoff's faults check passes both (662 s on 8 cores for the 20 runs of the
+full form, 522 s for the short form with its clean run).
+
 ## R1 boundary at transistor level
 
 tests/oscillator.test runs the sized netlist at tt with R1 at 0.95 and 1.05 of the boundary that the
@@ -507,7 +644,7 @@ core starts from its operating point with EN high and a 2 mV kick at `a`, and th
 OUT is compared over 0.2 to 0.4 us and 0.8 to 1.0 us. The regulator is in the netlist. Its hold lasts
 the whole run, so the tail stays at its maximum and the boundary is the maximum tail's (R1* = 4592 Ohm,
 2.2 segments). In `make test` on this machine the swing fell to 0.0038 of its early value below the
-boundary and grew 1.55 times above it (runs build/runs/test_osc_boundary_below and
+boundary and grew 1.53 times above it (runs build/runs/test_osc_boundary_below and
 test_osc_boundary_above).
 
 ## Checks of the report
@@ -518,6 +655,6 @@ test_osc_boundary_above).
 | OTA DC output current | the current in R2 from the same operating point, within 1% | osc-ota-against-r2 |
 | running frequency | the regulated transient at every corner, within 2% | osc-running-against-transient (a listed miss at ss_cold_rc_high) |
 | equation coefficients with the fitted terms | sympy from the element stamps | test_equation_fitted.py |
-| regulated amplitude | the share law in weak inversion with the preamplifier's gain from the gm/ID tables and the detector's offset from its share at rest, within 20% at tt (hand formula 23.9 mV, transient 27.8 mV, in `make test`) | regrep-amplitude-hand |
-| regulated amplitude | the law run at every corner, within 15% (5 to 7% above it in this sizing) | regrep-amplitude-law |
+| regulated amplitude | the share law in weak inversion with the preamplifier's gain from the gm/ID tables and the detector's offset from its share at rest, within 20% at tt (hand formula 23.9 mV, transient 28.0 mV, in `make test`) | regrep-amplitude-hand |
+| regulated amplitude | the law run at every corner, within 15% (6 to 8% above it in this sizing) | regrep-amplitude-law |
 | regulator settling | the slew of VC with XPRF's current plus three loop time constants, within 40% at tt (hand formula 1.48 us, transient 1.52 us after the release, in `make test`) | regrep-settle-hand |
