@@ -44,7 +44,7 @@ open finding has a row in signoff/pending.
      - The running oscillator settles at gm*, not at the bias gm, so a design aimed at 9.6 MHz by equation (4) would run near 8.85 MHz.
      - serious
      - The equation core predicts the running frequency at gm* and the sizing aims at it.
-     - covered for the equation core by test_ideal_transient.py::test_running_frequency (the ideal tanh transient at the paper's values runs at 11.695 MHz, within 1% of the predicted 11.761 MHz) and equation.test's equation-running-paper. The sizing aims at the running frequency. With the regulator its closing transients (2 ns steps) run 0.47 to 1.94% under the prediction at nine corners and 3.02% under it at ss_cold_rc_high, and the osc bench's full form runs 2.95% under it there (doc/vdiba_osc.md, Frequency against the prediction). That corner stays a listed miss of oscillator.test (osc-running-against-transient) and in the sizing's pending row.
+     - covered for the equation core by test_ideal_transient.py::test_running_frequency (the ideal tanh transient at the paper's values runs at 11.695 MHz, within 1% of the predicted 11.761 MHz) and equation.test's equation-running-paper. The sizing aims at the running frequency. With the regulator the osc bench's full form runs 0.29 to 1.84% under the prediction at nine corners and 2.95% under it at ss_cold_rc_high, and the sizing's own transients (2 ns steps, at tt and the two passive corners) run about 0.1% further under (doc/vdiba_osc.md, Frequency against the prediction). That corner stays a listed miss of oscillator.test (osc-running-against-transient) and in the sizing's pending row.
    * - DR7
      - A step window that starts 3 us after the step reads a node with a few microseconds of time constant half settled.
      - moderate
@@ -124,12 +124,12 @@ regulator, which is now built as its own subcircuit (doc/vdiba_osc.md, "Amplitud
      - A detector referred to vmid reads the OTA's offset as amplitude.
      - serious
      - The detector senses a against its own mean, after amplification.
-     - covered. The swing at a reaches the preamplifier through a coupling capacitor (XCC) whose gate side returns to vmid through XRG, so the OTA's offset never reaches it, and the preamplifier's gain of about 3.7 a side comes before the share detector. The regulated amplitude lies 6 to 8% above the law runs at all ten corners and within 20% of a hand calculation at tt (tests/regulator_report.test, regrep-amplitude-law and regrep-amplitude-hand: hand formula 23.9 mV, transient 28.0 mV). Under mismatch the amplitude at a spreads from 21.7 to 34.0 mV at tt, 20.3 to 32.4 mV at ff_cold and 19.2 to 31.3 mV at fs_cold_high over 20 fixed seeds each, against 27.8, 26.4 and 25.3 mV without mismatch, and every sample starts (studies/regulator_mismatch.tcl at commit a5d847b, with 0.5 ns steps, studies/regulator_mismatch.md). The detector's offset still moves the amplitude by about a fifth either way, and 6 of the 60 samples go over 5% THD (vdiba_osc:spec:thd_mismatch in signoff/pending).
+     - covered. The swing at a reaches the preamplifier through a coupling capacitor (XCC) whose gate side returns to vmid through XRG, so the OTA's offset never reaches it, and the preamplifier's gain of about 3.7 a side comes before the share detector. The regulated amplitude lies 6 to 7% above the law runs at tt and the two passive corners and within 20% of a hand calculation at tt (tests/regulator_report.test, regrep-amplitude-law and regrep-amplitude-hand: hand formula 23.9 mV, transient 28.0 mV). Under mismatch the amplitude at a spreads from 21.7 to 34.0 mV at tt, 20.3 to 32.4 mV at ff_cold and 19.2 to 31.3 mV at fs_cold_high over 20 fixed seeds each, against 27.8, 26.4 and 25.3 mV without mismatch, and every sample starts (studies/regulator_mismatch.tcl at commit a5d847b, with 0.5 ns steps, studies/regulator_mismatch.md). The detector's offset still moves the amplitude by about a fifth either way, and 6 of the 60 samples go over 5% THD (vdiba_osc:spec:thd_mismatch in signoff/pending).
    * - DR14
      - A slow peak hold and integrator windup stop the oscillation after start-up.
      - serious
      - The detector decays as fast as it attacks, and the integrator is held at the maximum tail until the detector first reaches the reference.
-     - covered by the sizing's transients from enable at all ten corners (make size, doc/vdiba_osc.md): every corner starts 1.67 to 3.16 us after EN and settles without sustained ringing. The hold capacitor discharges at 12.2 V/us at tt, against the 0.2 V/us asked. VC is tied to its preset until a delayed release, and below the reference the integrator pulls VC down toward the maximum tail, so the overshoot at release cannot wind it past the running level. All 60 mismatch samples at tt, ff_cold and fs_cold_high start within 3.59 us of EN and their tails settle (studies/regulator_mismatch.md). In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") the schematic starts 1.66 to 3.16 us after EN at the ten corners and 2.40 to 2.74 us after EN in the 20 mismatch samples of startup_mismatch at tt. The extracted netlist waits for the layout.
+     - covered by the sizing's transients from enable at tt and the two passive corners (make size, doc/vdiba_osc.md), which start 1.67 to 3.16 us after EN and settle without sustained ringing. The hold capacitor discharges at 12.2 V/us at tt, against the 0.2 V/us asked. VC is tied to its preset until a delayed release, and below the reference the integrator pulls VC down toward the maximum tail, so the overshoot at release cannot wind it past the running level. All 60 mismatch samples at tt, ff_cold and fs_cold_high start within 3.59 us of EN and their tails settle (studies/regulator_mismatch.md). In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") the schematic starts 1.66 to 3.16 us after EN at the ten corners and 2.40 to 2.74 us after EN in the 20 mismatch samples of startup_mismatch at tt. The extracted netlist waits for the layout.
    * - DR15
      - A tail split into a fixed and a regulated part lets the half-width fault escape.
      - serious
@@ -155,7 +155,7 @@ the regulator, which is now built. DR18 changed the specification's corner list.
      - With an ideal regulator on the landed sizing at tt, the rise of a from 0 to 0.76 V after EN read as a swing of several hundred millivolts, wound the integrator to its floor within about 2 us and kept the core silent until about 18 us after EN.
      - serious
      - The regulator stays held at the maximum tail until the bias cell and vmid have settled (a delayed enable), and only then may the detector's first crossing of the reference release it.
-     - covered by the sizing's transients from enable with every node at rest at all ten corners: the release comes 0.78 to 1.39 us after EN, after the 0.67 us that vmid needs (five of its time constants), and every corner starts (doc/vdiba_osc.md). The startup row of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") is met on the schematic at every corner and sample, at 3.16 us at the latest.
+     - covered by the sizing's transients from enable with every node at rest at tt and the two passive corners: the release comes 0.78 to 1.39 us after EN, after the 0.67 us that vmid needs (five of its time constants), and every corner starts (doc/vdiba_osc.md). The startup row of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") is met on the schematic at every corner and sample, at 3.16 us at the latest.
    * - DR17
      - The same trial held a at 40 mV and gave 5.1% THD at tt (HD2 4.8%) and 7.0% at ss_cold.
      - serious

@@ -77,10 +77,14 @@ test corners-hand-values {hand values worked out once on paper} -body {
 
 # the header
 
-test corners-header-typical {typical passives keep the kit's own section} -body {
+test corners-header-typical {typical passives take the files of the kit's own section} -body {
     set header [apasizer::ngspice::corner_header ss 1.62 -40]
-    list [regexp -line {^\.lib \S+/sky130\.lib\.spice ss$} $header] [string match *parameters_res_* $header]
-} -result {1 0}
+    list [regexp -line {^\.lib } $header] \
+        {*}[lmap pattern {parameters_fet_ss parameters_res_nom parameters_cap_nom res_typical__cap_typical.spice
+                res_typical__cap_typical__lin corners/ss.spice} {
+            regexp -line "^\\.include \\S+/$pattern" $header
+        }] [regexp -line {^\.param MC_MM_SWITCH=0$} $header]
+} -result {0 1 1 1 1 1 1 1}
 
 test corners-header-swapped {res high and cap low take those files in the ss section} -body {
     set header [apasizer::ngspice::corner_header ss 1.62 -40 high low]

@@ -37,8 +37,8 @@ test osc-ota-against-r2 {OTA DC output current against the current in R2, every 
     lsort -unique $results
 } -result 1
 
-test osc-running-against-transient {predicted running frequency against the regulated transient within 2%, every corner} -body {
-    set off {}
+test osc-running-against-transient {predicted running frequency against the regulated transient within 2%, at tt and the passive corners} -body {
+    set off [expr {[lsort [dict keys [dict get $report transients]]] eq {ff_hot_rc_low ss_cold_rc_high tt} ? {} : {corners}}]
     dict for {corner result} [dict get $report transients] {
         set predicted [dict get $report corners $corner running]
         if {![dict exists $result frequency]} {
@@ -84,33 +84,43 @@ proc r1_lines {target} {
     return $lines
 }
 
-proc kicked_growth {name target} {
+proc kicked_deck {name target} {
     global sizing units
     set text [apasizer::netlist::subcircuit $sizing $units]
     set kept [lsearch -all -inline -not -glob [split $text \n] {XR1_*}]
     set at [lsearch $kept ".ends vdiba_osc"]
     set body [linsert $kept $at {*}[r1_lines $target] "IKICK VSS A PULSE(0 0.2u 20n 1n 1n 10n)"]
-    set deck [join [list "* R1 boundary at $name" [apasizer::ngspice::corner_header tt 1.8 27] \
+    return [join [list "* R1 boundary at $name" [apasizer::ngspice::corner_header tt 1.8 27] \
         ".include [apasizer::size::bias_netlist]" {*}$body \
         "VDD VDD 0 1.8" "VEN EN 0 1.8" "X1 VDD 0 EN OUT vdiba_osc" "CL OUT 0 0.2p" \
         ".control" "set num_threads=1" "tran 0.2n 1.2u 0 0.2n" \
         "meas tran early pp v(out) from=0.2u to=0.4u" \
         "meas tran late pp v(out) from=0.8u to=1.0u" \
         "print early late" ".endc" ".end"] \n]
-    set figures [apasizer::ngspice::run test_osc_boundary_$name $deck {early late}]
-    return [expr {[lindex [dict get $figures late] 0] / [lindex [dict get $figures early] 0]}]
 }
 
 set boundary [dict get $sizing sized_for r1_boundary]
 
+# both runs go in one batch the first time either test asks
+proc kicked_growth {name} {
+    global boundary boundary_results
+    if {![info exists boundary_results]} {
+        set boundary_results [apasizer::ngspice::run_parallel [list \
+            test_osc_boundary_below [kicked_deck below [expr {0.95 * $boundary}]] {early late} \
+            test_osc_boundary_above [kicked_deck above [expr {1.05 * $boundary}]] {early late}]]
+    }
+    set figures [dict get $boundary_results test_osc_boundary_$name]
+    return [expr {[lindex [dict get $figures late] 0] / [lindex [dict get $figures early] 0]}]
+}
+
 test osc-boundary-below {at 0.95 R1* the kicked core decays} -body {
-    set ratio [kicked_growth below [expr {0.95 * $boundary}]]
+    set ratio [kicked_growth below]
     puts "note: R1 = 0.95 x [format %.0f $boundary] Ohm, envelope ratio [format %.3g $ratio] over 0.6 us"
     expr {$ratio < 0.8}
 } -result 1
 
 test osc-boundary-above {at 1.05 R1* the kicked core grows} -body {
-    set ratio [kicked_growth above [expr {1.05 * $boundary}]]
+    set ratio [kicked_growth above]
     puts "note: R1 = 1.05 x [format %.0f $boundary] Ohm, envelope ratio [format %.3g $ratio] over 0.6 us"
     expr {$ratio > 1.25}
 } -result 1

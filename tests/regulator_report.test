@@ -116,8 +116,8 @@ test regrep-amplitude-hand {the regulated amplitude at tt against the hand value
     near $measured $hand 0.20
 } -result 1
 
-test regrep-amplitude-law {the regulated amplitude at every corner against the law run within 15%} -body {
-    set off {}
+test regrep-amplitude-law {the regulated amplitude at tt and the passive corners against the law run within 15%} -body {
+    set off [expr {[lsort [dict keys [dict get $report transients]]] eq {ff_hot_rc_low ss_cold_rc_high tt} ? {} : {corners}}]
     dict for {corner result} [dict get $report transients] {
         if {![dict exists $result amplitude_a]
                 || ![near [dict get $result amplitude_a] [dict get $report laws $corner amplitude] 0.15]} {
@@ -197,7 +197,7 @@ test regrep-script-garbled-regulator {a report with a garbled regulator figure f
 test regrep-script-missing-law {a report without one corner's law amplitude fails} -body {
     set path [report_copy no_law {
         set report $text
-        dict unset report laws ss_cold amplitude
+        dict unset report laws ss_cold_rc_high amplitude
         set report
     }]
     lassign [run_report $path] status output

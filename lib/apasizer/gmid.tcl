@@ -88,7 +88,7 @@ proc ::apasizer::gmid::sweep_deck {kit device corner temp units} {
     set model "sky130_fd_pr__$device"
 
     set lines [list "* gm/ID sweep of $device at $corner, $temp C" \
-        ".lib [::apasizer::ngspice::kit_library $kit] $corner" \
+        {*}[::apasizer::ngspice::passive_section [::apasizer::ngspice::kit_library $kit] $corner typ typ] \
         ".temp $temp" \
         "vd d 0 [expr {$sign * $vds}]" \
         "vg g 0 0"]

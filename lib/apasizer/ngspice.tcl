@@ -40,13 +40,15 @@ proc ::apasizer::ngspice::corner_header {process vdd temp {res typ} {cap typ}} {
             error "unknown $kind corner '$value', not one of typ, low and high"
         }
     }
+    # the section's files are included one by one, because ngspice reads the whole library on .lib
+    # and that costs about 6 s a run
     set library [kit_library]
     if {$res eq "typ" && $cap eq "typ"} {
-        set lines [list "* run at $process, $vdd V, $temp C" ".lib $library $process"]
+        set lines [list "* run at $process, $vdd V, $temp C"]
     } else {
-        set lines [list "* run at $process, $vdd V, $temp C, res $res, cap $cap" \
-            {*}[passive_section $library $process $res $cap]]
+        set lines [list "* run at $process, $vdd V, $temp C, res $res, cap $cap"]
     }
+    lappend lines {*}[passive_section $library $process $res $cap]
     lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vdd"
     return [join $lines \n]
 }

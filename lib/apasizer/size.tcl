@@ -31,6 +31,10 @@ namespace eval ::apasizer::size {
         settle_band 0.05
     }
 
+    # The sizing's own transients run at the corners of the lowest and highest frequency and
+    # amplitude and at tt. The osc bench runs every corner.
+    variable transient_corners {tt ss_cold_rc_high ff_hot_rc_low}
+
     # the bias cell's M1, which the pair copies at one current density
     variable bias_m1 {model nfet_01v8 l 1 wf 5 fingers 8}
 
@@ -291,8 +295,9 @@ proc ::apasizer::size::instance_path {instance model} {
 
 # Operating point of the whole core, then the admittances of its active part at frequency: the
 # open copy has R1, R2, C1 and C2 removed and a, z and out held at the first copy's levels.
-# One resistor segment and one MIM unit are measured beside it at the same corner.
-proc ::apasizer::size::fit_deck {sizing units frequency {hold max} {aid {}}} {
+# One resistor segment and one MIM unit are measured beside it at the same corner. With taus, the
+# time constants of the reference nodes are measured too.
+proc ::apasizer::size::fit_deck {sizing units frequency {hold max} {aid {}} {taus 0}} {
     variable rules
     variable levels
     variable convergence_aids
@@ -373,8 +378,9 @@ proc ::apasizer::size::fit_deck {sizing units frequency {hold max} {aid {}}} {
     lappend lines "let c_unit = imag(-i(vcp))/(2*pi*$frequency)" "print c_unit" \
         "let c_segment = imag(-i(vrq))/(2*pi*$frequency)" "print c_segment"
 
-    # reference nodes: tau = C / G from their admittance at 1 MHz
-    foreach node {vmid vg6 zref} {
+    # Reference nodes: tau = C / G from their admittance at 1 MHz. Each ac analysis solves the
+    # operating point again, so these three are left out of the fits that do not need them.
+    foreach node [expr {$taus ? {vmid vg6 zref} : {}}] {
         lappend lines "alter @i.x2.ip${node}\[acmag\] = 1" "ac lin 1 1e6 1e6" \
             "let y_$node = 1/v(x2.$node)" \
             "let tau_$node = imag(y_$node)/(2*pi*1e6)/real(y_$node)" "print tau_$node" \
@@ -384,8 +390,11 @@ proc ::apasizer::size::fit_deck {sizing units frequency {hold max} {aid {}}} {
     return [join $lines \n]
 }
 
-proc ::apasizer::size::fit_wanted {} {
-    set wanted {v_vmid v_vg6 v_z v_zref v_a v_t v_out idd r_segment r_narrow c_unit c_segment tau_vmid tau_vg6 tau_zref ota_out}
+proc ::apasizer::size::fit_wanted {{taus 0}} {
+    set wanted {v_vmid v_vg6 v_z v_zref v_a v_t v_out idd r_segment r_narrow c_unit c_segment ota_out}
+    if {$taus} {
+        lappend wanted tau_vmid tau_vg6 tau_zref
+    }
     foreach {instance role nodes} $::apasizer::netlist::transistors {
         foreach parameter {id vds vdsat vgs gm gds} {
             lappend wanted [string tolower $instance]_$parameter
@@ -575,7 +584,7 @@ proc ::apasizer::size::analyse {figures sizing frequency} {
 # Runs of the fit deck at every corner, in parallel; returns corner -> figures
 # A corner whose operating point lands on a stray solution (a core node outside the supply) is run
 # again with the next aid; the last aid's result stands, and analyse stops on it.
-proc ::apasizer::size::fit_corners {prefix sizing units corners frequency {offset 0.0} {holds {}}} {
+proc ::apasizer::size::fit_corners {prefix sizing units corners frequency {offset 0.0} {holds {}} {taus 0}} {
     variable convergence_aids
     set figures [dict create]
     set pending [dict keys $corners]
@@ -589,9 +598,9 @@ proc ::apasizer::size::fit_corners {prefix sizing units corners frequency {offse
             set hold [expr {[dict exists $holds $name] ? [dict get $holds $name] : "max"}]
             set header [::apasizer::ngspice::corner_header $process [expr {$vdd + $offset}] $temp $res $cap]
             set deck [join [list "* vdiba_osc fit at $name" $header \
-                ".include [bias_netlist]" [fit_deck $sizing $units $frequency $hold $aid]] \n]
+                ".include [bias_netlist]" [fit_deck $sizing $units $frequency $hold $aid $taus]] \n]
             dict set run_of $name [expr {$step == 0 ? "${prefix}_$name" : "${prefix}_${name}_aid$step"}]
-            lappend runs [dict get $run_of $name] $deck [fit_wanted]
+            lappend runs [dict get $run_of $name] $deck [fit_wanted $taus]
         }
         set results [::apasizer::ngspice::run_parallel $runs]
         set again {}
@@ -1123,6 +1132,7 @@ proc ::apasizer::size::size {freq args} {
     variable decoupling
     variable regulator_start
     variable bias_m1
+    variable transient_corners
     set options [dict merge {prefix size transients 1 kit "" judge 1 devices {}} $args]
     if {![::apasizer::gmid::is_positive $freq]} {
         error "target frequency '$freq' is not a positive number"
@@ -1163,6 +1173,7 @@ proc ::apasizer::size::size {freq args} {
             devices $devices passives [dict merge $passives $decoupling] regulator $regulator_start \
             sized_for {} time_constants {}]
         set figures [fit_corners ${prefix}_pass$pass $sizing $units $corners $frequency]
+        set fitted [list $sizing $frequency]
         set results [dict map {corner run} $figures {
             if {[catch {analyse $run $sizing $frequency} result]} {
                 error "pass $pass at $corner: $result"
@@ -1243,6 +1254,7 @@ proc ::apasizer::size::size {freq args} {
             set passives $next
             dict set sizing passives [dict merge $passives $decoupling]
             set figures [fit_corners ${prefix}_refit$round $sizing $units $corners $state_frequency]
+            set fitted [list $sizing $state_frequency]
             set results [dict map {corner run} $figures {
                 if {[catch {analyse $run $sizing $state_frequency} result]} {
                     error "refit $round at $corner: $result"
@@ -1288,7 +1300,10 @@ proc ::apasizer::size::size {freq args} {
                 [expr {100.0 * ($moved / [dict get $results $corner running_max] - 1.0)}]
         }
     }
-    set tt_run [dict get $figures tt]
+    # the reference time constants of the last fit at the maximum tail, run again at tt with them
+    lassign $fitted fitted_sizing fitted_frequency
+    set tt_run [dict get [fit_corners ${prefix}_taus $fitted_sizing $units [dict filter $corners key tt] \
+        $fitted_frequency 0.0 {} 1] tt]
     set constants [dict create]
     foreach node {vmid vg6 zref} {
         dict set constants $node [one $tt_run tau_$node]
@@ -1319,8 +1334,12 @@ proc ::apasizer::size::size {freq args} {
         set slowest [tcl::mathfunc::min {*}[lmap {corner result} $results {dict get $result running}]]
         set stop [expr {[dict get $rules enable] + 5e-6 + 40.0 / (0.7 * $slowest)}]
         set stop [expr {ceil($stop * 1e7) / 1e7}]
+        set names [lmap name $transient_corners {
+            if {![dict exists $corners $name]} continue
+            set name
+        }]
         dict set report transients [transients ${prefix}_tran $sizing $units $corners \
-            [dict keys $corners] $stop [expr {0.5 * [dict get $sizing sized_for swing_out_pp]}]]
+            $names $stop [expr {0.5 * [dict get $sizing sized_for swing_out_pp]}]]
         dict set report stop $stop
     }
     return [list $sizing $report]

@@ -250,6 +250,8 @@ The sizing follows the architecture's order.
    fit includes its load on `a`. If M6's PMOS source keeps under 50 mV above saturation at any
    corner, M6 and its replica move to nfet_01v8_lvt and the pass is run again. The loop stops when the
    predicted running frequency moves less than 0.5% or the unit counts repeat, after at most 10 passes.
+   The reference nodes' time constants (time_constants in the sizing file) are measured once, at tt,
+   in a run of the last maximum-tail fit that adds three AC analyses.
 7. The regulator is sized around the converged core (see "Amplitude regulator" above): a DC sweep of
    VC at every corner finds the level where the tail is the maximum over gm/gm*, the law runs give the
    share mirror and reference source fingers, and the growth rate gives C_int, R_z and C_ripple.
@@ -262,7 +264,8 @@ The sizing follows the architecture's order.
    within the 120 the unit library allows in one block. A target that misses one of these, or needs
    more or less than whole units, stops with exit status 2 and names the limit. 1 GHz stops on C1
    (under half a MIM unit), and 100 kHz on the MIM units.
-10. Last, a transient from enable runs at every corner with the regulator free (below).
+10. Last, a transient from enable runs at tt and the two passive corners with the regulator free
+    (below). The osc bench runs the same netlist at every corner.
 
 The figures the design was sized for and the time constants of the reference nodes are in
 design/vdiba_osc.size.
@@ -353,31 +356,26 @@ Each transient runs to 13.00 us, with EN rising at 0.5 us and every node at rest
 | Corner | gm/gm* at start | Release (us) | Settling (us) | Tail settled (uA) | Amplitude at a (mV) | Law amplitude (mV) | Amplitude at OUT (mV) | Start-up (us) | Predicted (MHz) | Measured (MHz) | THD (%) | HD2 (%) | IDD (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.632 | 1.09 | 2.61 | 23.6 | 28.0 | 26.1 | 29.5 | 2.47 | 9.525 | 9.341 | 3.71 | 3.63 | 289.8 |
-| ss_cold | 1.538 | 1.11 | 2.53 | 20.0 | 22.3 | 20.6 | 23.6 | 2.38 | 9.518 | 9.333 | 4.29 | 4.23 | 216.7 |
-| ss_hot | 1.630 | 0.98 | 2.38 | 30.4 | 32.4 | 30.1 | 33.8 | 2.34 | 9.574 | 9.405 | 3.36 | 3.28 | 359.4 |
-| ff_cold | 1.618 | 1.17 | 2.78 | 20.1 | 26.6 | 24.8 | 28.3 | 2.74 | 9.577 | 9.392 | 4.22 | 4.13 | 253.9 |
-| ff_hot | 1.692 | 1.03 | 2.31 | 30.2 | 37.1 | 34.8 | 38.7 | 2.16 | 9.580 | 9.415 | 3.46 | 3.34 | 397.9 |
-| ff_hot_low | 1.632 | 0.90 | 2.3 | 30.3 | 34.3 | 32.0 | 35.7 | 2.15 | 9.567 | 9.390 | 3.56 | 3.46 | 358.2 |
-| sf_hot_low | 1.626 | 0.91 | 2.29 | 30.3 | 33.3 | 31.0 | 34.7 | 2.15 | 9.568 | 9.393 | 3.38 | 3.28 | 353.6 |
-| fs_cold_high | 1.623 | 1.23 | 3.09 | 20.1 | 25.5 | 23.7 | 27.3 | 2.95 | 9.594 | 9.432 | 4.03 | 3.96 | 262.9 |
 | ss_cold_rc_high | 1.534 | 1.39 | 3.22 | 17.2 | 21.6 | 20.1 | 22.8 | 3.16 | 7.683 | 7.451 | 3.92 | 3.87 | 188.0 |
 | ff_hot_rc_low | 1.693 | 0.78 | 1.78 | 36.0 | 38.5 | 36.3 | 39.9 | 1.67 | 12.132 | 12.075 | 3.78 | 3.65 | 466.7 |
 
-The largest THD is at ss_cold (4.29%), the slowest start-up at ss_cold_rc_high (3.16 us) and the largest supply current at ff_hot_rc_low (466.7 uA).
+The largest THD is at ss_cold_rc_high (3.92%), the slowest start-up at ss_cold_rc_high (3.16 us) and the largest supply current at ff_hot_rc_low (466.7 uA).
 <!-- end of generated transients -->
 
 These are the sizing's own transients of the whole netlist, bias cell and regulator included, from
-EN with every node at rest (`make size`, runs build/runs/size_tran_*). They run with 2 ns steps, as
-the osc bench's short form does, so they read THD about 0.08 points high and the frequency about
-0.1% low against the full form (see Osc bench). Every corner starts within 3.2 us and settles without
-sustained ringing, THD stays at 4.29% or less, and the supply current stays under 467 uA, against the
-600 uA row. THD is nearly all second harmonic, and it follows the
+EN with every node at rest (`make size`, runs build/runs/size_tran_*). They run at tt and at the two
+passive corners, where the frequency and the amplitude are lowest and highest, and they show the
+regulator's own nodes. The osc bench runs all ten corners (see Osc bench). The sizing's transients
+use 2 ns steps, as the osc bench's short form does, so they read THD about 0.08 points high and the
+frequency about 0.1% low against the full form. The three corners start within 3.2 us and settle
+without sustained ringing, and the supply current stays under 467 uA, against the 600 uA row. THD is nearly all second harmonic, and it follows the
 regulated amplitude (see THD against amplitude below). The regulator's own share is 21.2 uA at tt
 and 33.9 uA at `ff_hot_rc_low` (`tclsh studies/regulator_idd.tcl`, an operating point of the bias
 cell and the regulator with VC at its running level). That is 1.2 uA over the architecture's budget
 line for the regulator at tt (10 to 20 uA) and inside it at the worst corner (40 uA). The regulated
 tail is 57 to 62% of the maximum. The regulated amplitude at `a` follows n UT, from 21.6 mV at
-`ss_cold_rc_high` to 38.5 mV at `ff_hot_rc_low`, and lies 6 to 8% above the law runs at every corner.
+`ss_cold_rc_high` to 38.5 mV at `ff_hot_rc_low`, and lies 6 to 7% above the law runs at the three
+corners.
 
 The plot below shows the tail-control node VC, the tail current and OUT at `ss_cold_rc_high`, the
 corner that settles last. It was drawn by `tclsh scripts/plot_wave.tcl doc/vdiba_osc_regulator.svg
@@ -453,12 +451,12 @@ entries (see Osc bench).
 ### Frequency against the prediction
 
 The architecture asks the closing transient to agree with the equation core's running frequency
-within 2% (DR6). With the regulator it does at nine corners, where the transients run 0.47%
-(`ff_hot_rc_low`) to 1.94% (tt, ss_cold and ff_cold) under the prediction (`make size`, runs
-build/runs/size_tran_*). At `ss_cold_rc_high` they run 3.02% under it (7.451 against 7.683 MHz),
-which stays a listed miss of tests/oscillator.test. About 0.1% of each error is the 2 ns step of
-these transients. The osc bench's full form, with 0.5 ns steps, runs 1.83% under the prediction at tt
-and 2.95% under it at `ss_cold_rc_high` (7.456 MHz). Three changes to the fitted model brought the
+within 2% (DR6). With the regulator it does at nine corners. The osc bench's full form runs 0.29%
+(`ff_hot_rc_low`) to 1.84% (ss_cold) under the prediction there, and 2.95% under it at
+`ss_cold_rc_high` (7.456 against 7.683 MHz). The sizing's own transients, with 2 ns steps, run 1.94%
+under it at tt, 0.47% at `ff_hot_rc_low` and 3.02% at `ss_cold_rc_high` (7.451 MHz), about 0.1% more
+than the full form (`make size`, runs build/runs/size_tran_*). `ss_cold_rc_high` stays a listed miss
+of tests/oscillator.test. Three changes to the fitted model brought the
 error down from about 4% at every corner, each run through a full sizing:
 
 | Attempt | tt error | ss_cold_rc_high error |
@@ -653,8 +651,8 @@ test_osc_boundary_above).
 |---|---|---|
 | Ro | 1/(gm6 + gds6 + gds5) of the operating point, within 5% | osc-ro-against-gm6 |
 | OTA DC output current | the current in R2 from the same operating point, within 1% | osc-ota-against-r2 |
-| running frequency | the regulated transient at every corner, within 2% | osc-running-against-transient (a listed miss at ss_cold_rc_high) |
+| running frequency | the regulated transient at tt and the two passive corners, within 2% | osc-running-against-transient (a listed miss at ss_cold_rc_high) |
 | equation coefficients with the fitted terms | sympy from the element stamps | test_equation_fitted.py |
 | regulated amplitude | the share law in weak inversion with the preamplifier's gain from the gm/ID tables and the detector's offset from its share at rest, within 20% at tt (hand formula 23.9 mV, transient 28.0 mV, in `make test`) | regrep-amplitude-hand |
-| regulated amplitude | the law run at every corner, within 15% (6 to 8% above it in this sizing) | regrep-amplitude-law |
+| regulated amplitude | the law run at tt and the two passive corners, within 15% (6 to 7% above it in this sizing) | regrep-amplitude-law |
 | regulator settling | the slew of VC with XPRF's current plus three loop time constants, within 40% at tt (hand formula 1.48 us, transient 1.52 us after the release, in `make test`) | regrep-settle-hand |
