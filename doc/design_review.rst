@@ -134,7 +134,7 @@ regulator, which is now built as its own subcircuit (doc/vdiba_osc.md, "Amplitud
      - A tail split into a fixed and a regulated part lets the half-width fault escape.
      - serious
      - All of the tail flows through one device whose mirror input current the regulator sets.
-     - covered. All of the tail flows through XMT, and the regulator draws part of XPT's current out of the one mirror input NT, at most what the NBIAS copy XMSL allows. The maximum-tail gm/gm* is 1.53 to 1.69 at the ten corners, under 2. tests/oscillator.test's osc-half-tail shows the regulated netlist with XMT at half width does not start within 5 us at tt. studies/regulator_faults.tcl applies the same patch, and R1 at 2 segments under the maximum-tail boundary, to copies of the sizing, and neither starts at any of the ten corners within 12.6 us of EN (studies/regulator_faults.md).
+     - covered. All of the tail flows through XMT, and the regulator draws part of XPT's current out of the one mirror input NT, at most what the NBIAS copy XMSL allows. The maximum-tail gm/gm* is 1.53 to 1.69 at the ten corners, under 2. tests/oscillator.test's osc-half-tail shows the regulated netlist with XMT at half width does not start within 5 us at tt. studies/regulator_faults.tcl applies the same patch, and R1 at 2 segments under the maximum-tail boundary, to copies of the sizing, and neither starts at any of the ten corners within 12.6 us of EN (studies/regulator_faults.md). The same two patches are the osc bench's [[fault]] entries, and in `signoff run signoff/vdiba_osc.toml` each fails the startup row at all ten corners.
 
 Third round: findings from the first results
 --------------------------------------------
