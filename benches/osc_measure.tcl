@@ -41,11 +41,7 @@ if {![apasizer::ngspice::is_number $vdd] || $vdd <= 0} {
 
 set status [catch {
     # the settled swing counts above half the typical one in the sizing file
-    set sizing [apasizer::size::read_sizing [dict get $options --sizing]]
-    if {![dict exists $sizing sized_for swing_out_pp]} {
-        error "sizing [dict get $options --sizing] names no swing_out_pp"
-    }
-    set floor [expr {0.5 * [dict get $sizing sized_for swing_out_pp]}]
+    set floor [apasizer::size::start_floor [apasizer::size::read_sizing [dict get $options --sizing]]]
 
     # a run cut short ends before the deck's stop time
     set deck [apasizer::ngspice::read_file [file join $folder run.sp]]

@@ -92,13 +92,12 @@ if {![apasizer::ngspice::is_number $vdd]} {
 # the bench's own figures, with the floor osc_measure.tcl uses
 if {[catch {
     lassign [apasizer::wave::read_table [file join $folder osc_wave.dat] 3] times enable out supply
-    set sizing [apasizer::size::read_sizing [file join $root design vdiba_osc.size]]
-    set floor [expr {0.5 * [dict get $sizing sized_for swing_out_pp]}]
+    set floor [apasizer::size::start_floor [apasizer::size::read_sizing [file join $root design vdiba_osc.size]]]
     set figures [apasizer::wave::osc_figures $times $enable $out $supply $vdd $floor]
 } message]} {
     fail $message
 }
-set edge [lindex [apasizer::wave::crossings $times $enable [expr {0.5 * $vdd}]] 0]
+set edge [dict get $figures enable_edge]
 
 # start-up
 set markers [list $edge "EN crosses VDD/2"]
@@ -134,14 +133,13 @@ if {![dict exists $figures f_mhz]} {
         under the $apasizer::wave::spectrum_periods needed"
 }
 set periods $apasizer::wave::spectrum_periods
-set edges [dict get [apasizer::wave::cycle_record $times $out $edge $floor] edges]
-set from [lindex $edges end-$periods]
-set to [lindex $edges end]
-set points 4096
-set magnitudes [apasizer::wave::harmonics $times $out $from $to $periods 10 $points]
+lassign [dict get $figures window] from to
+set magnitudes [dict get $figures magnitudes]
 set fundamental [lindex $magnitudes 0]
 set levels [lmap magnitude $magnitudes {expr {20.0 * log10($magnitude / $fundamental)}}]
-set thd [dict get [apasizer::wave::distortion $magnitudes] thd_pct]
+set thd [dict get $figures thd_pct]
+# the transform is unnormalised, so a sine of amplitude A reads A times half the points
+set points $apasizer::wave::spectrum_points
 
 set axis_label "harmonic of [format %.3f [dict get $figures f_mhz]] MHz"
 set caption "Last $periods periods of OUT, [format %.3f [expr {1e6 * $from}]] to [format %.3f [expr {1e6 * $to}]] us,\

@@ -181,7 +181,7 @@ proc ::faults::main {arguments} {
     foreach name $patches {
         set copy [patched $path $name]
         set broken [apasizer::size::read_sizing $copy $units]
-        set floor [expr {0.5 * [dict get $broken sized_for swing_out_pp]}]
+        set floor [apasizer::size::start_floor $broken]
         set results [run_corners study_fault_$name $broken $units $corners $floor]
 
         set found {}

@@ -203,7 +203,7 @@ proc ::mismatch::main {arguments} {
     set path [::study::sizing_path $root regulator_mismatch.tcl $arguments]
     set units [::study::units]
     set sizing [apasizer::size::read_sizing $path $units]
-    set floor [expr {0.5 * [dict get $sizing sized_for swing_out_pp]}]
+    set floor [apasizer::size::start_floor $sizing]
     set corners [apasizer::size::corners]
     set output [file join $root studies regulator_mismatch.md]
     set lines [list [::study::first_line $root regulator_mismatch.tcl $path] "" "# Regulator under mismatch" ""]

@@ -133,7 +133,7 @@ test osc-half-tail {with the tail at half width the sized netlist does not start
     file copy -force [file join $root design vdiba_osc.size] [file join $copy design vdiba_osc.size]
     exec patch -s -p1 -d $copy -i [file join $root tests faults tail_half_width.patch]
     set broken [apasizer::size::read_sizing [file join $copy design vdiba_osc.size] $units]
-    set floor [expr {0.5 * [dict get $broken sized_for swing_out_pp]}]
+    set floor [apasizer::size::start_floor $broken]
     set result [dict get [apasizer::size::transients test_osc_half_tail $broken $units $corners tt \
         [expr {0.5e-6 + 5e-6 + 40 / 9.6e6}] $floor] tt]
     list [dict get $broken devices tail fingers] \

@@ -1339,10 +1339,18 @@ proc ::apasizer::size::size {freq args} {
             set name
         }]
         dict set report transients [transients ${prefix}_tran $sizing $units $corners \
-            $names $stop [expr {0.5 * [dict get $sizing sized_for swing_out_pp]}]]
+            $names $stop [start_floor $sizing]]
         dict set report stop $stop
     }
     return [list $sizing $report]
+}
+
+# Settled swing at OUT under which an oscillator counts as not started: half the sized one
+proc ::apasizer::size::start_floor {sizing} {
+    if {![dict exists $sizing sized_for swing_out_pp]} {
+        error "the sizing names no swing_out_pp"
+    }
+    return [expr {0.5 * [dict get $sizing sized_for swing_out_pp]}]
 }
 
 # Corner with the least or greatest figure, as {corner value}; the first such corner wins a tie

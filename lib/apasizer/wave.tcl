@@ -4,8 +4,9 @@ namespace eval ::apasizer::wave {
     # start-up: every later cycle within this of the settled peak-to-peak value
     variable band 0.10
     variable settled_cycles 20
-    # the osc bench's coherent spectrum
+    # the osc bench's coherent spectrum: periods, resampled to points
     variable spectrum_periods 32
+    variable spectrum_points 4096
 }
 
 # Columns of a wrdata file (time and one value per row), checked
@@ -25,11 +26,8 @@ proc ::apasizer::wave::read_table {path count} {
     foreach line [split [string trim $text] \n] {
         incr row
         set fields [regexp -all -inline {\S+} $line]
-        set numbers [llength [lmap field $fields {
-            if {![::apasizer::ngspice::is_number $field]} continue
-            set field
-        }]]
-        if {[llength $fields] != $count + 1 || $numbers != $count + 1} {
+        if {[llength $fields] != $count + 1
+                || ![tcl::mathop::* {*}[lmap field $fields {::apasizer::ngspice::is_number $field}]]} {
             if {$count == 1} {
                 error "$path line $row is not a time and a value: '$line'"
             }
@@ -177,8 +175,11 @@ proc ::apasizer::wave::average {times values from to} {
 
 # Magnitudes of harmonics 1 to highest over a window of whole periods, resampled to points (a
 # power of two) and transformed by tcllib's math::fourier
-proc ::apasizer::wave::harmonics {times values from to periods {highest 10} {points 4096}} {
+proc ::apasizer::wave::harmonics {times values from to periods {highest 10} {points ""}} {
     package require math::fourier
+    if {$points eq ""} {
+        set points $::apasizer::wave::spectrum_points
+    }
     if {$points < 2 || ($points & ($points - 1))} {
         error "harmonics: $points points is not a power of two"
     }
@@ -187,19 +188,8 @@ proc ::apasizer::wave::harmonics {times values from to periods {highest 10} {poi
     }
     set step [expr {($to - $from) / double($points)}]
     set samples {}
-    set i [lsearch -sorted -real -bisect $times $from]
-    if {$i < 0 || $to > [lindex $times end]} {
-        error "harmonics: the window [format %.6g $from] to [format %.6g $to] s lies outside the wave"
-    }
-    set last [expr {[llength $times] - 1}]
     for {set k 0} {$k < $points} {incr k} {
-        set t [expr {$from + $k * $step}]
-        while {$i < $last - 1 && [lindex $times $i+1] < $t} {
-            incr i
-        }
-        set t0 [lindex $times $i]
-        set v0 [lindex $values $i]
-        lappend samples [expr {$v0 + ([lindex $values $i+1] - $v0) * ($t - $t0) / ([lindex $times $i+1] - $t0)}]
+        lappend samples [value_at $times $values [expr {$from + $k * $step}]]
     }
     set spectrum [::math::fourier::dft $samples]
     set magnitudes {}
@@ -225,8 +215,9 @@ proc ::apasizer::wave::distortion {magnitudes} {
 }
 
 # Osc bench figures from EN, OUT and the current in the supply source. Start-up runs from EN
-# crossing half the supply. Frequency is that of the last 20 periods, and THD and the supply current
-# are taken over the last 32, which must all lie after the start-up.
+# crossing half the supply (enable_edge). Frequency is that of the last 20 periods, and THD and the
+# supply current are taken over the last 32 (window, with the harmonics' magnitudes), which must
+# all lie after the start-up.
 proc ::apasizer::wave::osc_figures {times enable out supply vdd floor} {
     variable spectrum_periods
     set edge [lindex [crossings $times $enable [expr {0.5 * $vdd}]] 0]
@@ -234,7 +225,7 @@ proc ::apasizer::wave::osc_figures {times enable out supply vdd floor} {
         error "EN never rises through [format %.3g [expr {0.5 * $vdd}]] V"
     }
     set record [cycle_record $times $out $edge $floor]
-    set figures [dict create started [dict get $record started] \
+    set figures [dict create enable_edge $edge started [dict get $record started] \
         t_start_us [expr {1e6 * [dict get $record t_start]}]]
     if {[dict exists $record swing]} {
         dict set figures vpp_mv [expr {1e3 * [dict get $record swing]}]
@@ -251,8 +242,10 @@ proc ::apasizer::wave::osc_figures {times enable out supply vdd floor} {
     set from [lindex $edges end-$spectrum_periods]
     set to [lindex $edges end]
     dict set figures f_mhz [expr {1e-6 * [dict get $record frequency]}]
-    set figures [dict merge $figures \
-        [distortion [harmonics $times $out $from $to $spectrum_periods]]]
+    set magnitudes [harmonics $times $out $from $to $spectrum_periods]
+    dict set figures window [list $from $to]
+    dict set figures magnitudes $magnitudes
+    set figures [dict merge $figures [distortion $magnitudes]]
     dict set figures idd_ua [expr {-1e6 * [average $times $supply $from $to]}]
     return $figures
 }
