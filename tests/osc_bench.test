@@ -101,43 +101,17 @@ proc write_run {name columns stop_text} {
         ".control" "set num_threads=1" "save v(en) v(out) i(vdd)" "tran 1n $stop_text 0 1n" \
         "set wr_singlescale" "option numdgt=8" "wrdata osc_wave.dat v(en) v(out) i(vdd)" \
         ".endc" ".param vdd=1.8" ".end"] \n]\n
-    set lines {}
-    foreach t [lindex $columns 0] en [lindex $columns 1] out [lindex $columns 2] supply [lindex $columns 3] {
-        lappend lines [format "% .8e % .8e % .8e % .8e " $t $en $out $supply]
-    }
-    apasizer::ngspice::write_file [file join $folder osc_wave.dat] "[join $lines \n]\n"
+    apasizer::ngspice::write_file [file join $folder osc_wave.dat] [wrdata_text $columns]
     return $folder
 }
 
 # osc_measure.tcl as signoff runs it: {exit status, stdout, stderr}
 proc measure {args} {
-    set errors [file join $::scratch stderr.txt]
-    set status [catch {exec [info nameofexecutable] $::post {*}$args 2> $errors} output options]
-    set message [string trim [apasizer::ngspice::read_file $errors]]
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code ne "CHILDSTATUS"} {
-            error "osc_measure.tcl did not run: $output"
-        }
-        regsub {\n?child process exited abnormally$} $output {} output
-        return [list [lindex [dict get $options -errorcode] 2] $output $message]
-    }
-    return [list 0 $output $message]
+    run_post $::post $::scratch {*}$args
 }
 
 proc measure_run {folder args} {
     measure --sizing $::sizing_file --dir $folder --vdd 1.8 {*}$args
-}
-
-# Printed figures as name -> text
-proc printed {output} {
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
 }
 
 proc printed_names {output} {
