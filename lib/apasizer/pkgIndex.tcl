@@ -8,6 +8,7 @@ package ifneeded apasizer 0.1 [list apply {{dir} {
     source [file join $dir netlist.tcl]
     source [file join $dir wave.tcl]
     source [file join $dir bench.tcl]
+    source [file join $dir supply.tcl]
     source [file join $dir size.tcl]
     package provide apasizer 0.1
 }} $dir]

@@ -1,0 +1,18 @@
+* ripple bench, short form: benches/ripple.sp at 2 ns steps, which CI runs (-D form=_short)
+* EN follows VDD once high, as a driver on the same supply would.
+
+XDUT VDD VSS EN OUT vdiba_osc
+CL OUT VSS 0.2p
+VDD VDD 0 SIN({vdd} 0.05 1meg)
+VSS VSS 0 0
+VEN EN VDD PWL(0 {-vdd} 0.5u {-vdd} 0.501u 0)
+
+.control
+set num_threads=1
+save v(en) v(out) v(vdd)
+tran 2n 11u 0 2n
+set wr_singlescale
+option numdgt=8
+wrdata ripple_wave.dat v(en) v(out) v(vdd)
+.endc
+.end
