@@ -1,4 +1,4 @@
-* push bench: vdiba_osc with a 100 mV supply step at 7.5 us, 0.5 ns steps to 13.5 us
+* push bench: vdiba_osc with a 100 mV supply step at 7.5 us, 0.5 ns steps to 14.5 us
 * The step goes toward the middle of the supply range. EN follows VDD once high, as a driver on
 * the same supply would.
 
@@ -11,7 +11,7 @@ VEN EN VDD PWL(0 {-vdd} 0.5u {-vdd} 0.501u 0)
 .control
 set num_threads=1
 save v(en) v(out) v(vdd)
-tran 0.5n 13.5u 0 0.5n
+tran 0.5n 14.5u 0 0.5n
 set wr_singlescale
 option numdgt=8
 wrdata push_wave.dat v(en) v(out) v(vdd)

@@ -11,7 +11,7 @@ VEN EN VDD PWL(0 {-vdd} 0.5u {-vdd} 0.501u 0)
 .control
 set num_threads=1
 save v(en) v(out) v(vdd)
-tran 2n 13.5u 0 2n
+tran 2n 14.5u 0 2n
 set wr_singlescale
 option numdgt=8
 wrdata push_wave.dat v(en) v(out) v(vdd)

@@ -83,8 +83,8 @@ proc measure_run {bench folder {vdd 1.8} {sizing ""}} {
 # f1 (ts - EN) + f2 (t - ts) + (f1 - f2) tau (1 - exp(-(t - ts) / tau)) after it.
 
 set step_time 7.5e-6
-set push_stop_text 13.5u
-set push_stop 13.5e-6
+set push_stop_text 14.5u
+set push_stop 14.5e-6
 
 proc step_phase {t f1 f2 {tau 0.0}} {
     set before [expr {$::step_time - $::enable_time}]
@@ -245,7 +245,7 @@ test push-bench-cut {a run that ends before the deck's stop time fails} -body {
     apasizer::ngspice::write_file [file join $folder push_wave.dat] "[join [lrange $lines 0 11999] \n]\n"
     lassign [measure_run push $folder] status output message
     list $status $message
-} -result {1 {supply_measure: push_wave.dat ends at 1.1999e-05 s, before the stop time 13.5u}}
+} -result {1 {supply_measure: push_wave.dat ends at 1.1999e-05 s, before the stop time 14.5u}}
 
 test push-bench-no-time-constants {a sizing without reference time constants fails} -body {
     set sizing [file join $scratch no_taus.size]

@@ -170,7 +170,8 @@ proc ::apasizer::supply::step_figures {times enable out supply vdd floor wait} {
 }
 
 # The ripple window: the last ripple_periods whole periods of the supply, from its rising
-# crossings of vdd, that end half a ripple period or more before the run does. The ripple must be the specified one in size, frequency and mean.
+# crossings of vdd, that end half a ripple period or more before the run does. The ripple must
+# be the specified one in size, frequency and mean.
 proc ::apasizer::supply::ripple_window {times supply vdd} {
     variable ripple_pp
     variable ripple_hz
