@@ -6,6 +6,7 @@ ideal VDIBA oscillator, tanh-limited OTA, every node referred to ground
 .param r1 = 4.3k
 .param r2 = 56k
 .param gm = 598u
+.param ro = 1m
 .param i0 = 100u
 .param kick = 10m
 
@@ -31,7 +32,9 @@ ideal VDIBA oscillator, tanh-limited OTA, every node referred to ground
 
 * OTA current leaves z into node z, so a positive V(a) pushes V(z) up
 Bota 0 z I = {i0}*tanh({gm}*V(a)/{i0})
-Ebuf out 0 z 0 -1
+* the buffer's output resistance Ro in series with its ideal output
+Ebuf drive 0 z 0 -1
+Ro drive out {ro}
 R1 out a {r1}
 C1 a 0 {c1}
 C2 z a {c2}

@@ -78,6 +78,25 @@ def test_boundary_side(factor):
         assert ratio < 0.5, message
 
 
+def test_ro_step_change():
+    # DR3: a supply step moves the frequency through Ro. A 17% rise in Ro, the size that DR3
+    # saw for a 100 mV step with the paper's buffer, is run. R1 is cut by the lower Ro so that
+    # R1 + Ro is the paper's R1 and the tanh limits the swing about as it does there.
+    low, high = 1500.0, 1755.0
+    values = dict(PAPER, r1="2.8k")
+    predicted = [equation(**values, ro=ro)["f_running_mhz"] for ro in (low, high)]
+    measured = [settled_frequency(ngspice(PREFIX + f"ro_{ro:.0f}", deck(**values, ro=repr(ro))))
+                for ro in (low, high)]
+    change_predicted = 100 * (predicted[1] / predicted[0] - 1)
+    change_measured = 100 * (measured[1] / measured[0] - 1)
+    message = (f"Ro {low:.0f} to {high:.0f} ohm: the equation core {predicted[0]:.4f} to "
+               f"{predicted[1]:.4f} MHz ({change_predicted:+.3f}%), the transient "
+               f"{measured[0]:.4f} to {measured[1]:.4f} MHz ({change_measured:+.3f}%)")
+    print(message)
+    assert change_predicted < -1, message
+    assert abs(change_measured / change_predicted - 1) < 0.1, message
+
+
 @pytest.mark.parametrize("name, values", [("gm0", dict(gm="0")), ("r1_2k", dict(r1="2k"))],
                          ids=["gm0", "r1_2k"])
 def test_dead_circuit_gives_no_frequency(name, values):
