@@ -29,7 +29,7 @@ open finding has a row in signoff/pending.
      - A 100 mV supply step changed Ro by 16 to 19% and the frequency by 4.8 to 6.7% at tt, and by 13% at ss_cold.
      - serious
      - The vg6 bias of DR2 holds the buffer current through a step, and the sizing predicts the step from operating points at VDD and VDD +-100 mV.
-     - covered for the prediction by the sizing's report (doc/vdiba_osc.md): a step toward the middle of the range moves the predicted running frequency by 0.50% at most (ss_cold, 1.62 to 1.72 V). The push bench is not built and stands in the pending row.
+     - covered. The push bench (benches/push.sp) steps the supply by 100 mV toward the middle of the range at all ten corners in the whole sign-off run, and test_ideal_transient.py's test_ro_step_change holds the equation core's change for a 17% rise in Ro to an ideal transient within 10% (doc/vdiba_osc.md, Supply rejection).
    * - DR4
      - At ss, -40 C and 1.62 V the buffer ran at 10 to 17 uA with M5 cutting off on one half cycle, and THD at OUT exceeded 50%.
      - serious
@@ -49,7 +49,7 @@ open finding has a row in signoff/pending.
      - A step window that starts 3 us after the step reads a node with a few microseconds of time constant half settled.
      - moderate
      - The window after the step starts at five times the slowest reference time constant, and never before 3 us.
-     - open
+     - covered. supply_bench.test's push-bench-slow-settling reads a change that settles with 2 us only after it has settled, and push_steady.test holds the step figure at tt to two steady runs at 1.8 and 1.7 V within 0.2 points (doc/vdiba_osc.md, Supply rejection).
    * - DR8
      - R1 in 0.69 um segments has a sigma of 3.85%, which puts the frequency sigma near 3.2%.
      - moderate
@@ -67,7 +67,7 @@ Second review of the plan
 A second reading of the plan and the specification raised three more cases. We
 ran the shortest simulation that shows the first one. The other two were about
 benches that were not built then, so the rule went into their pending rows. The
-osc bench now covers case 2, and case 3 waits for the push bench.
+osc bench now covers case 2, and the push bench case 3.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +87,8 @@ osc bench now covers case 2, and case 3 waits for the push bench.
      - covered. benches/osc_measure.tcl ends the start-up at the first cycle from which every later cycle stays within 10% of the settled swing. In tests/osc_bench.test, osc-bench-early-ring plants a ring after EN with a cycle inside the band and then growth that is 90% grown 4.5 us after EN, and the bench reads 4.52 us. wave.test's wave-start-after-early-ring does the same for the sizing's transients.
    * - 3
      - df_step_pct has no defined sign and push_step has only a max, so a frequency fall of 5.2% prints -5.2 and passes.
-     - Holds by reading the definition. The push bench is not built.
-     - not built yet, with the magnitude rule in the push_step pending row
+     - Holds by reading the definition.
+     - covered. benches/supply_measure.tcl prints df_step_pct as the magnitude of the change, and supply_bench.test reads falls of 1.9% and 2.1% as 1.9 and 2.1 (push-bench-fall-1.9, push-bench-fall-2.1).
 
 Second round: the mid-rail reference and the amplitude regulator
 -----------------------------------------------------------------
