@@ -48,6 +48,13 @@ install-size: size
 test: gmid size
 	tclsh tests/run.tcl
 
+# The crossing study runs outside CI. JOBS caps the parallel runs, every core when left empty.
+CROSSINGS_NETLIST ?= netlist/vdiba_osc.spice
+
+.PHONY: crossings
+crossings:
+	tclsh studies/crossings.tcl --netlist $(CROSSINGS_NETLIST) $(if $(JOBS),--jobs $(JOBS))
+
 signoff: all
 	signoff run signoff/vdiba_osc.toml
 

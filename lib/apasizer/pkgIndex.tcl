@@ -10,5 +10,6 @@ package ifneeded apasizer 0.1 [list apply {{dir} {
     source [file join $dir bench.tcl]
     source [file join $dir supply.tcl]
     source [file join $dir size.tcl]
+    source [file join $dir crossings.tcl]
     package provide apasizer 0.1
 }} $dir]

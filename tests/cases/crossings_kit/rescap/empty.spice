@@ -1,0 +1,1 @@
+* made-up passive file without wrappers

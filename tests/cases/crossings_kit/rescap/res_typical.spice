@@ -1,0 +1,2 @@
+* made-up passive file that includes the wrappers
+.include "wrappers.spice"
