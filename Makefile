@@ -25,8 +25,9 @@ build/gmid/done: bin/apasizer lib/apasizer/gmid.tcl lib/apasizer/ngspice.tcl des
 
 # The sizing is built into build/; install-size copies it over the committed files, which
 # signoff's rebuilt check holds to the ones just built.
-SIZING_SOURCES := bin/apasizer lib/apasizer/size.tcl lib/apasizer/equation.tcl lib/apasizer/netlist.tcl \
-	lib/apasizer/wave.tcl lib/apasizer/ngspice.tcl lib/apasizer/headroom.tcl netlist/cgm_bias.spice \
+SIZING_SOURCES := bin/apasizer lib/apasizer/size.tcl lib/apasizer/fits.tcl lib/apasizer/regulator.tcl \
+	lib/apasizer/transients.tcl lib/apasizer/equation.tcl lib/apasizer/netlist.tcl lib/apasizer/wave.tcl \
+	lib/apasizer/ngspice.tcl lib/apasizer/headroom.tcl netlist/cgm_bias.spice \
 	design/units.tcl design/passive_units.tcl signoff/vdiba_osc.limits.toml build/gmid/done
 
 size: build/size/vdiba_osc.size build/netlist/vdiba_osc.spice

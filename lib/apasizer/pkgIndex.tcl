@@ -10,6 +10,9 @@ package ifneeded apasizer 0.1 [list apply {{dir} {
     source [file join $dir bench.tcl]
     source [file join $dir supply.tcl]
     source [file join $dir size.tcl]
+    source [file join $dir fits.tcl]
+    source [file join $dir regulator.tcl]
+    source [file join $dir transients.tcl]
     source [file join $dir crossings.tcl]
     package provide apasizer 0.1
 }} $dir]
