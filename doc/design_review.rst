@@ -29,7 +29,7 @@ open finding has a row in signoff/pending.
      - A 100 mV supply step changed Ro by 16 to 19% and the frequency by 4.8 to 6.7% at tt, and by 13% at ss_cold.
      - serious
      - The vg6 bias of DR2 holds the buffer current through a step, and the sizing predicts the step from operating points at VDD and VDD +-100 mV.
-     - covered. The push bench (benches/push.sp) steps the supply by 100 mV toward the middle of the range at all ten corners in the whole sign-off run, and test_ideal_transient.py's test_ro_step_change holds the equation core's change for a 17% rise in Ro to an ideal transient within 10% (doc/vdiba_osc.md, Supply rejection).
+     - covered. The push bench (benches/push.sp) steps the supply by 100 mV toward the middle of the range at all ten corners in the whole sign-off run, and test_ideal_transient.py's test_ro_step_change holds the equation core's change for a 17% rise in Ro to an ideal transient within 10%. The bench measures 0.03 to 0.39% at the ten corners. The sizing's own prediction from operating points overstates the change four to eleven times and gives the wrong sign for a step down, so it stands only as a bound (doc/vdiba_osc.md, Supply rejection).
    * - DR4
      - At ss, -40 C and 1.62 V the buffer ran at 10 to 17 uA with M5 cutting off on one half cycle, and THD at OUT exceeded 50%.
      - serious
