@@ -243,7 +243,7 @@ test crossings-run-log-error {a log with an error line fails} -body {
 test crossings-run-not-started {a run whose swing stays under the start floor fails and misses the startup row} -body {
     set result [outcome_of [write_run quiet [wrdata_text [synthetic 0.01]]]]
     list [dict get $result status] [dict get $result reason] [dict get $result marks t_start_us]
-} -match glob -result {failed {did not start: no settled swing at OUT above 27.5 mV in 9.50 us after EN} missed}
+} -result [list failed "did not start: no settled swing at OUT above [format %.1f [expr {1e3 * $floor}]] mV in 9.50 us after EN" missed]
 
 test crossings-run-late {a run with too few settled periods for the spectrum fails} -body {
     set result [outcome_of [write_run late [wrdata_text [synthetic 0.03 7.5e-6]]]]

@@ -186,7 +186,7 @@ test osc-bench-ring-dies {a ring decaying with 0.5 us} -body {
     set figures [printed $output]
     list $status [dict get $figures started] [dict get $figures t_start_us] \
         [lmap name {settled_periods f_mhz thd_pct hd2_pct idd_ua} {dict exists $figures $name}] \
-        [string match "osc_measure: no settled oscillation above 27.5 mV peak to peak*" $message]
+        [string match "osc_measure: no settled oscillation above [format %.1f [expr {1e3 * $floor}]] mV peak to peak*" $message]
 } -result {0 0 10.0000 {0 0 0 0 0} 1}
 
 test osc-bench-flat {a flat line at the mid level} -body {
@@ -318,13 +318,13 @@ test osc-bench-en-first-crossing {EN rising twice: the first crossing is the ref
 
 # limits through osc_figures
 
-# 0.5 * swing_out_pp of design/vdiba_osc.size is 27.465 mV
+# the floor is 0.5 * swing_out_pp of design/vdiba_osc.size (27.465 mV in this sizing)
 test osc-bench-floor {settled swing 0.3% under and over the floor} -body {
     list [format %.3f [expr {1e3 * $floor}]] {*}[lmap ratio {0.997 1.003} {
         set figures [figures_of [wave 6.7e-6 "steady \$t [expr {0.5 * $ratio * $floor}]"]]
         list [dict get $figures started] [near [dict get $figures vpp_mv] [expr {1e3 * $ratio * $floor}] 1e-4]
     }]
-} -result {27.465 {0 1} {1 1}}
+} -result [list [format %.3f [expr {1e3 * $floor}]] {0 1} {1 1}]
 
 # The halves of the last 20 cycles are 1 us apart, so a ring with tau = -1 us / ln(ratio) keeps
 # exactly ratio of its swing from one half to the next.

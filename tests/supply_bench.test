@@ -168,7 +168,7 @@ test push-bench-stops-after-step {an oscillation that dies after the step leaves
         {dying $t}] $push_stop_text]
     lassign [measure_run push $folder] status output message
     list $status [dict keys [printed $output]] [dict get [printed $output] running] \
-        [string match "supply_measure: no settled oscillation above 27.5 mV*" $message]
+        [string match "supply_measure: no settled oscillation above [format %.1f [expr {1e3 * $floor}]] mV*" $message]
 } -result {0 {running t_step_us step_mv wait_us} 0 1}
 
 test push-bench-late-start {an oscillation that grows only just before the step leaves the frequencies out} -body {
