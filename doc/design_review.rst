@@ -59,7 +59,7 @@ open finding has a row in signoff/pending.
      - The low-resistor, low-capacitor crossing at 125 C gives about 16.2 MHz, which the plan did not expect to miss.
      - moderate
      - Both passive crossings are run and listed if they miss.
-     - open
+     - covered by the crossing study (`make crossings`, studies/crossings.md), which runs both crossings as ngspice runs the kit and with the coefficients restored. With plain res_xhigh_po both miss the corner row restored, 14.714 MHz (ss, 1.62 V, 125 C, low passives) and 6.406 MHz (ff, 1.98 V, -40 C, high passives), and both stand listed in signoff/pending (apasizer:crossing_study) until the composite resistors of DR20 are built.
 
 Second review of the plan
 -------------------------
@@ -109,7 +109,7 @@ regulator, which is now built as its own subcircuit (doc/vdiba_osc.md, "Amplitud
      - ngspice drops res_xhigh_po's tc1 and tc2, so a body resistor reads the same at -40, 27 and 125 C and the bias current grows as T rather than T/R.
      - moderate
      - The sizing takes R at each corner from an ngspice operating point, the crossing study restores the card's coefficients as instance parameters, and a 'tool:' row in signoff/pending says what the signed-off corners cannot show.
-     - covered by restc.test (one 84 um segment reads 60173.6, 60175.9 and 60160.5 Ohm at -40, 27 and 125 C, and 1.17731 and 0.78394 of its 27 C value with the coefficients restored, against 1.17761 and 0.78387 from the card) and the sizing's resistor and MIM probes at every corner. The crossing study is not built and stands in the 'tool:' row.
+     - covered by restc.test (one 84 um segment reads 60173.6, 60175.9 and 60160.5 Ohm at -40, 27 and 125 C, and 1.17731 and 0.78394 of its 27 C value with the coefficients restored, against 1.17761 and 0.78387 from the card) and the sizing's resistor and MIM probes at every corner. The crossing study (`make crossings`, studies/crossings.md) runs the osc bench with the coefficients restored at the passive corners and six crossings, and stands in the 'tool:' row.
    * - DR11
      - With the vg6 stack fed from a copy of M4, the PMOS source had -19 to -41 mV above saturation at ss with nfet_01v8, and ss_hot was the worst corner.
      - moderate
@@ -166,3 +166,45 @@ the regulator, which is now built. DR18 changed the specification's corner list.
      - serious
      - The corner list gains ss_cold_rc_high (resistors and capacitors high) and ff_hot_rc_low (both low).
      - covered. Our own corner headers set the passives from the kit's parameter files (tests/corners.test: one segment reads 2395 Ohm at ss_cold_rc_high against a hand value of 2395 Ohm, one MIM unit 180.0 fF at ff_hot_rc_low against 180.0 fF). The sizing runs at all ten corners and predicts 7.674 and 12.254 MHz there (doc/vdiba_osc.md). The whole sign-off run met every bias row at all ten corners on the extracted layout, with 51.6 uA against the 52 uA supply-current row at ff_hot_rc_low (doc/cgm_bias.md). The plain core at its maximum tail draws 595.9 uA running there in the sizing's transient. The osc bench meets its rows on the schematic at both corners, 7.456 MHz and 3.16 us at ss_cold_rc_high and 12.097 MHz and 466.2 uA at ff_hot_rc_low (the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench")).
+
+Fourth round: the kit's settings and the resistors' temperature coefficient
+---------------------------------------------------------------------------
+
+The fourth round ran check decks against the sign-off and restored the coefficient that ngspice
+drops. DR20 to DR23 ask for composite resistors, which are not built yet. A trial of them that was
+not committed is recorded under DR20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - Check decks without the kit's ngspice settings (ngbehavior=hsa, ng_nomodcheck) read 41.1 mV at OUT, 2.32% THD and 9.4344 MHz at tt, against 58.6 mV, 3.63% and 9.3505 MHz from the sign-off.
+     - serious
+     - Every deck runs with the kit's settings. The reltol rule of the plan is withdrawn.
+     - covered. lib/apasizer/ngspice.tcl writes the settings into every run folder of the project. The crossing study's runs as ngspice runs the kit read the same as the short-form sign-off run of `.ci/run` at commit cc86ac6 on the same netlist: 7.4512 against 7.45122 MHz at ss_cold_rc_high, 12.0749 against 12.0749 MHz at ff_hot_rc_low, and 9.3333 against 9.33329 MHz and 4.29 against 4.2915% THD at ss_cold.
+   * - DR20
+     - With tc1 and tc2 restored on every res_xhigh_po body, the core ran 6.36 MHz at ss_cold_rc_high and 14.80 MHz with 578 uA at ff_hot_rc_low, and the passive crossings 14.76 and 6.41 MHz.
+     - serious
+     - Every resistor of the block is a composite of res_xhigh_po and res_high_po at one ratio k.
+     - open. The crossing study (`make crossings`, studies/crossings.md) shows the failing case on the plain design: 6.359 MHz at ss_cold_rc_high, 14.757 MHz and 577.8 uA at ff_hot_rc_low, and 14.714 and 6.406 MHz at the two crossings (short form). A trial of composite units (a 0.51 um res_xhigh_po_2p85 segment and a 6.9 um res_high_po_1p41 segment, k = 4.54, with 4 units for Rb) met every row at all eight crossing cases restored, with 7.522 and 11.804 MHz at the passive corners, but its whole sign-off run did not start at ff_hot. The operating point there settles with R2's inner nodes near 25 V, a false solution of res_xhigh_po's model, whose resistance falls with the voltage across it and crosses zero at about 3.3 V for a 0.51 um segment. The trial was not committed (signoff/pending, apasizer:crossing_study).
+   * - DR21
+     - The full-form osc runs and the push and ripple benches would take about 41 minutes on two cores before extraction enlarges the netlist.
+     - moderate
+     - CI runs the short forms, and the layout work times one short-form run of the extracted netlist before it budgets CI.
+     - open: vdiba_osc has no layout yet. `.ci/run` with the short forms took 39 minutes on two cores at commit cc86ac6 (doc/vdiba_osc.md, Osc bench).
+   * - DR22
+     - With Rb a composite and the regulator's loads plain res_xhigh_po, the preamplifier's gain moves as their ratio, 0.79 times at 125 C and 1.15 times at -40 C.
+     - serious
+     - The regulator's loads, midpoint and reference resistors are composites at the same k.
+     - open, with DR20. In the trial every regulator resistor was a narrow unit at k = 4.56, and the amplitude at OUT stayed between 37.1 and 64.7 mV pp over the eight crossing cases in both forms, above the 22.0 mV start floor of that sizing.
+   * - DR23
+     - res_xhigh_po's tc1 depends on its sheet resistance and both bodies have a second-order term, and a short res_high_po segment is a quarter head without a coefficient, so a first-order k of 3 put ss_cold_rc_high at 7.31 MHz.
+     - moderate
+     - The sizing computes k from the full model at both res corners with the real segment lengths, records it, budgets the area and includes the added capacitance in the parasitic refit.
+     - open, with DR20. The trial measured each unit at the passive corners with the card's coefficients restored and the res_high_po segment at two lengths, and found that this design needs k = 3.08 to keep both passive corners 6% inside the row, with 833.7 um2 of resistor body against 336 um2 today.
