@@ -39,7 +39,9 @@ stops with exit status 2 and names the limit. `make doc` writes the sizing's tab
 doc/vdiba_osc.md, and `tclsh studies/buffer_thd.tcl` the buffer attempts. The studies of the regulator run
 after `make size`: studies/regulator_mismatch.tcl and regulator_faults.tcl write their reports beside
 themselves, and regulator_thd_sweep.tcl and regulator_idd.tcl print the tables that doc/vdiba_osc.md
-quotes.
+quotes. `make crossings` runs the crossing study outside CI: the osc bench's short form at the two
+passive corners and six crossings, each as ngspice runs the kit and with res_xhigh_po's temperature
+coefficient restored, into studies/crossings.md (`JOBS=N` caps the parallel runs).
 
 `make signoff` runs the sign-off, `signoff run signoff/vdiba_osc.toml`. Its osc bench
 (benches/osc.sp) runs vdiba_osc from enable with 0.5 ns steps to 12.5 us, and
