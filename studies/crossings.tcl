@@ -23,17 +23,13 @@ namespace eval ::crossings {
 proc ::crossings::options {arguments} {
     variable root
     set usage "usage: tclsh studies/crossings.tcl ?--netlist PATH? ?--sizing PATH? ?--jobs N?"
-    set options [dict create --netlist [file join $root netlist vdiba_osc.spice] \
-        --sizing [file join $root design vdiba_osc.size] --jobs 0]
     if {[llength $arguments] % 2} {
         error $usage
     }
-    foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
-            error "unknown option $name; $usage"
-        }
-        dict set options $name $value
-    }
+    # defaults first, so that the given options replace them
+    set defaults [list --netlist [file join $root netlist vdiba_osc.spice] \
+        --sizing [file join $root design vdiba_osc.size] --jobs 0]
+    set options [::apasizer::bench::options [concat $defaults $arguments] {--netlist --sizing --jobs} $usage]
     foreach name {--netlist --sizing} {
         dict set options $name [file normalize [dict get $options $name]]
     }
