@@ -5,6 +5,10 @@
 * step to step long after every node has settled, which reads as a slow bias.
 .option method=gear
 
+* Operating points start with gmin stepping: ngspice's first plain Newton step can throw a
+* res_xhigh_po body's voltage term out of range, which it reports as an error.
+.option noopiter
+
 XDUT VDD VSS EN NBIAS PBIAS VMID cgm_bias
 XTAIL DT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=160 nf=32
 VDT DT VSS 0.5

@@ -8,6 +8,10 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 VEN EN VSS PWL(0 0 0.5u 0 0.501u {vdd})
 
+* Operating points start with gmin stepping: ngspice's first plain Newton step can throw a
+* res_xhigh_po body's voltage term out of range, which it reports as an error.
+.option noopiter
+
 .control
 set num_threads=1
 save v(en) v(out) i(vdd)

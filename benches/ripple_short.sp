@@ -7,6 +7,10 @@ VDD VDD 0 SIN({vdd} 0.05 1meg)
 VSS VSS 0 0
 VEN EN VDD PWL(0 {-vdd} 0.5u {-vdd} 0.501u 0)
 
+* Operating points start with gmin stepping: ngspice's first plain Newton step can throw a
+* res_xhigh_po body's voltage term out of range, which it reports as an error.
+.option noopiter
+
 .control
 set num_threads=1
 save v(en) v(out) v(vdd)

@@ -1,5 +1,19 @@
 # cgm_bias layout, drawn in batch by `make layout`
 
+# Composite resistor units, as in netlist/cgm_bias.spice and the wide kind of the sizing file's
+# composite section (tests/bias.test holds the three to each other). Lengths in um.
+set xhigh_model sky130_fd_pr__res_xhigh_po_5p73
+set xhigh_width 5.73
+set xhigh_length 1.5
+set high_model sky130_fd_pr__res_high_po_1p41
+set high_width 1.41
+set high_length 9.7
+
+# units in the VMID replica and in Rb; the replica's count must be even, so that VP ends at the
+# top of its last column
+set replica_units 6
+set rb_units 3
+
 drc off
 units microns
 snap internal
@@ -140,6 +154,11 @@ proc mosrow {type x y w l fingers gaps} {
     return [dict create gaps $centres roles $gaps gate [expr {($first+$last)/2.0}] \
         gatey [expr {$top+0.335}] midy [expr {$y+$w/2.0}] tapy [expr {$y-1.15}] \
         right [expr {$x+$total}]]
+}
+
+# centre of resistor column k
+proc column_x {k} {
+    return [expr {51.465 + 6.5 * $k}]
 }
 
 # kit device with its lower-left corner at x y
@@ -364,7 +383,7 @@ set last [mosrow n 52.0 $yn 5 1 $fingers $gaps]
 set dmid [dict get $last midy]
 set ddrains [drains $last]
 foreach cx $ddrains { via1 $cx $dmid }
-wire metal2 0.5 [lindex $ddrains 0] $dmid 66.675 $dmid
+wire metal2 0.5 [lindex $ddrains 0] $dmid [column_x [expr {$replica_units - 1}]] $dmid
 set stub [lindex [dict get $last gaps] 5]
 wire metal2 0.32 $stub $dmid $stub [dict get $last gatey]
 via1 $stub [dict get $last gatey]
@@ -378,31 +397,98 @@ via3 29.19 27.9
 wire metal4 0.5 29.19 27.9 29.19 25.6
 
 # resistors
-place sky130_fd_pr__res_xhigh_po_2p85 rb 48.6 2.5 w 2.85 l 6.3 nx 2 guard 0
-place sky130_fd_pr__res_xhigh_po_2p85 rr 55.26 2.5 w 2.85 l 6.3 nx 4 guard 0
-place sky130_fd_pr__cap_mim_m3_1 cm 22.0 4.0 w 22 l 22
+# Each unit stands in one column, its res_xhigh_po part above or below its res_high_po part. The
+# columns alternate, so the link to the next unit is a metal1 strap across the tops or the bottoms
+# of two neighbouring columns. The replica fills columns 0 to 5, Rb columns 6 to 8.
+set xhigh_height [expr {$xhigh_length + 4.16}]
+set high_height [expr {$high_length + 4.16}]
+set stack_gap 0.5
+set column_height [expr {$xhigh_height + $stack_gap + $high_height}]
 
-# NR to the top of RB1, RBM across the bottom, RB2 to VSS
-wire metal2 0.32 47.06 11.9 49.9 11.9
-via1 49.9 11.9
-rect metal1 50.5 2.8 52.9 4.4
-via1 53.4 11.9
-wire metal2 0.32 53.4 11.9 71.4 11.9
-via1 71.4 11.9
-
-# replica resistor as a meander on Rb's pitch, VMID at the top of the first
-# segment and VP at the top of the last
-set segment {}
-for {set k 0} {$k < 4} {incr k} { lappend segment [expr {56.685 + 3.33*$k}] }
-foreach k {0 2} { rect metal1 [lindex $segment $k] 2.8 [lindex $segment [expr {$k+1}]] 4.4 }
-rect metal1 [lindex $segment 1] 11.0 [lindex $segment 2] 12.6
-foreach {x ytop} [list [lindex $segment 0] $track(VMID) [lindex $segment 3] $dmid] {
-    via1 $x 12.55
-    wire metal2 0.32 $x 12.55 $x 13.3
-    via2 $x 13.3
-    wire metal3 0.3 $x 13.3 $x $ytop
-    via2 $x $ytop
+# one unit centred on x, the strap between its parts across the gap
+proc unit {name x y xhigh_on_top} {
+    global xhigh_model xhigh_width xhigh_length high_model high_width high_length
+    global xhigh_height high_height stack_gap
+    if {$xhigh_on_top} {
+        set yhigh $y
+        set yxhigh [expr {$y + $high_height + $stack_gap}]
+        set joint $yxhigh
+    } else {
+        set yxhigh $y
+        set yhigh [expr {$y + $xhigh_height + $stack_gap}]
+        set joint $yhigh
+    }
+    place $xhigh_model ${name}x [expr {$x - $xhigh_width / 2.0}] $yxhigh \
+        w $xhigh_width l $xhigh_length nx 1 guard 0
+    place $high_model ${name}h [expr {$x - $high_width / 2.0}] $yhigh \
+        w $high_width l $high_length nx 1 guard 0
+    rect metal1 [expr {$x-0.5}] [expr {$joint-$stack_gap-1.0}] [expr {$x+0.5}] [expr {$joint+1.0}]
 }
+
+# units in series in neighbouring columns, entering at the top or bottom of the first column
+proc chain {name first count y start} {
+    global column_height
+    set top [expr {$y + $column_height}]
+    set at $start
+    for {set i 0} {$i < $count} {incr i} {
+        set x [column_x [expr {$first + $i}]]
+        unit $name$i $x $y [expr {$at eq "top"}]
+        set at [expr {$at eq "top" ? "bottom" : "top"}]
+        if {$i == $count - 1} {
+            break
+        }
+        set next [column_x [expr {$first + $i + 1}]]
+        if {$at eq "top"} {
+            rect metal1 $x [expr {$top-1.66}] $next [expr {$top-0.5}]
+        } else {
+            rect metal1 $x [expr {$y+0.5}] $next [expr {$y+1.66}]
+        }
+    }
+    return $at
+}
+
+if {$replica_units % 2} {
+    error "the replica needs an even number of units, not $replica_units"
+}
+set bottom 2.5
+set top [expr {$bottom + $column_height}]
+set top_pads [expr {$top - 1.08}]
+set bottom_pads [expr {$bottom + 1.08}]
+chain rr 0 $replica_units $bottom top
+set rb_end [chain rb $replica_units $rb_units $bottom top]
+set last_column [expr {$replica_units + $rb_units - 1}]
+
+# VMID from the top of column 0 to its track, rising on metal3 right of the PMOS switches' drops
+set riser [expr {$top_pads + 0.75}]
+set xvmid 56.5
+via1 [column_x 0] $top_pads
+wire metal2 0.32 [column_x 0] $top_pads $xvmid $top_pads
+via2 $xvmid $top_pads
+wire metal3 0.3 $xvmid $top_pads $xvmid $track(VMID)
+via2 $xvmid $track(VMID)
+
+# VP from the top of the replica's last column up to MRD's drains
+set xvp [column_x [expr {$replica_units - 1}]]
+via1 $xvp $top_pads
+wire metal2 0.32 $xvp $top_pads $xvp $riser
+via2 $xvp $riser
+wire metal3 0.3 $xvp $riser $xvp $dmid
+via2 $xvp $dmid
+
+# NR from M2's source trunk, over the replica on metal2, into the top of Rb's first column
+set ynr [expr {$riser + 1.0}]
+wire metal2 0.5 47.06 20.4 47.06 $ynr
+wire metal2 0.32 47.06 $ynr [column_x $replica_units] $ynr
+via1 [column_x $replica_units] $top_pads
+wire metal2 0.32 [column_x $replica_units] $top_pads [column_x $replica_units] $ynr
+
+# Rb's VSS end down to the guard ring
+set xvss [column_x $last_column]
+set yvss [expr {$rb_end eq "top" ? $top_pads : $bottom_pads}]
+rect metal1 [expr {$xvss-0.5}] 0.2 [expr {$xvss+0.5}] $yvss
+
+# VMID decoupling
+place sky130_fd_pr__cap_mim_m3_1 cm 22.0 4.0 w 22 l 22
 
 # capacitor bottom plate to the guard ring
 wire metal3 0.6 33.8 4.2 33.8 0.4
@@ -411,7 +497,8 @@ via1 33.2 0.4
 wire metal2 0.32 33.2 0.4 33.8 0.4
 
 # guard ring on VSS
-set gx1 0.2; set gy1 0.2; set gx2 71.6; set gy2 50.8
+set gx1 0.2; set gy1 0.2; set gy2 50.8
+set gx2 [expr {[column_x $last_column] + $xhigh_width / 2.0 + 1.3}]
 foreach {x1 y1 x2 y2} [list $gx1 $gy1 $gx2 [expr {$gy1+0.4}] $gx1 [expr {$gy2-0.4}] $gx2 $gy2 \
         $gx1 $gy1 [expr {$gx1+0.4}] $gy2 [expr {$gx2-0.4}] $gy1 $gx2 $gy2] {
     rect psubdiff $x1 $y1 $x2 $y2

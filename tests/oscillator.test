@@ -53,35 +53,32 @@ test osc-running-against-transient {predicted running frequency against the regu
 # transistor-level R1 boundary: R1 at 0.95 and 1.05 of the fitted non-ideal boundary, at tt.
 # The core starts from its operating point with EN high and gets a 2 mV kick at a.
 
-proc segment_resistance {lengths} {
-    set lines [list "* segment resistance" [apasizer::ngspice::corner_header tt 1.8 27]]
-    set k 0
-    foreach length $lengths {
-        incr k
-        lappend lines "XR$k R$k 0 0 sky130_fd_pr__res_xhigh_po_2p85 L=$length" "V$k R$k 0 0.1"
-    }
-    lappend lines ".control" "op"
-    for {set i 1} {$i <= $k} {incr i} {
-        lappend lines "let r_$i = -0.1/i(v$i)" "print r_$i"
+# the wide unit's res_xhigh_po part, and its res_high_po part at 5 and 10 um
+proc part_resistances {composite} {
+    set xhigh [dict get $composite wide xhigh]
+    set high [dict get $composite wide high]
+    set lines [list "* wide unit parts" [apasizer::ngspice::corner_header tt 1.8 27] \
+        "XR1 R1 0 0 sky130_fd_pr__[dict get $xhigh model] L=[dict get $xhigh l]" "V1 R1 0 0.1" \
+        "XR2 R2 0 0 sky130_fd_pr__[dict get $high model] L=5" "V2 R2 0 0.1" \
+        "XR3 R3 0 0 sky130_fd_pr__[dict get $high model] L=10" "V3 R3 0 0.1" \
+        ".control" "op"]
+    foreach k {1 2 3} {
+        lappend lines "let r_$k = -0.1/i(v$k)" "print r_$k"
     }
     lappend lines ".endc" ".end"
-    set figures [apasizer::ngspice::run test_osc_segments [join $lines \n] {r_1 r_2}]
-    return [list [lindex [dict get $figures r_1] 0] [lindex [dict get $figures r_2] 0]]
+    set figures [apasizer::ngspice::run test_osc_parts [join $lines \n] {r_1 r_2 r_3}]
+    return [lmap k {1 2 3} {lindex [dict get $figures r_$k] 0}]
 }
 
-# R1 as whole segments of an adjusted length, from R = a + b L
+# R1 as whole wide units whose res_high_po parts are lengthened or shortened to reach the target
 proc r1_lines {target} {
-    lassign [segment_resistance {2.85 5.7}] short long
-    set slope [expr {($long - $short) / 2.85}]
-    set count [expr {max(1, int(round($target / $short)))}]
-    set length [expr {2.85 + ($target / $count - $short) / $slope}]
-    set lines {}
-    for {set k 1} {$k <= $count} {incr k} {
-        set from [expr {$k == 1 ? "OUT" : "XR1_[expr {$k - 1}]"}]
-        set to [expr {$k == $count ? "A" : "XR1_$k"}]
-        lappend lines "XR1_$k $from $to VSS sky130_fd_pr__res_xhigh_po_2p85 L=[format %.4f $length]"
-    }
-    return $lines
+    global sizing
+    set composite [dict get $sizing composite]
+    lassign [part_resistances $composite] xhigh short long
+    set slope [expr {($long - $short) / 5.0}]
+    set count [expr {max(1, int(round($target / [dict get $composite wide ohms])))}]
+    dict set composite wide high l [expr {5.0 + ($target / $count - $xhigh - $short) / $slope}]
+    return [apasizer::composite::series_lines XR1 $count OUT A $composite wide]
 }
 
 proc kicked_deck {name target} {

@@ -26,7 +26,7 @@ proc ::apasizer::size::instance_path {instance model} {
 
 # Operating point of the whole core, then the admittances of its active part at frequency: the
 # open copy has R1, R2, C1 and C2 removed and a, z and out held at the first copy's levels.
-# One resistor segment and one MIM unit are measured beside it at the same corner. With taus, the
+# One composite unit of each kind and one MIM unit are measured beside it at the same corner. With taus, the
 # time constants of the reference nodes are measured too.
 proc ::apasizer::size::fit_deck {sizing units frequency {hold max} {aid {}} {taus 0}} {
     variable rules
@@ -49,13 +49,13 @@ proc ::apasizer::size::fit_deck {sizing units frequency {hold max} {aid {}} {tau
         "X1 VDD 0 EN OUT1 vdiba_osc" "CL1 OUT1 0 $load" \
         "VDD2 VDD2 0 {vdd}" "X2 VDD2 0 EN OUT A Z vdiba_osc_open" "CL2 OUT 0 $load" \
         "VA A 0 DC 0 AC 0" "VZ Z 0 DC 0 AC 0" "VO OUT 0 DC 0 AC 0" \
-        "XRP RP 0 0 sky130_fd_pr__res_xhigh_po_2p85 L=[dict get $units passive res_xhigh_po_2p85 segment_length]" \
+        {*}[::apasizer::composite::unit_lines XRP RP 0 0 [dict get $sizing composite] wide] \
         "VRP RP 0 0.1" \
-        "XRN RN 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=[dict get $units passive res_xhigh_po_0p35 segment_length]" \
+        {*}[::apasizer::composite::unit_lines XRN RN 0 0 [dict get $sizing composite] narrow] \
         "VRN RN 0 0.1" \
         "XCP CP 0 sky130_fd_pr__cap_mim_m3_1 W=[dict get $units passive cap_mim_m3_1 side] L=[dict get $units passive cap_mim_m3_1 side]" \
         "VCP CP 0 DC 0 AC 0" \
-        "XRQ RQ RQ 0 sky130_fd_pr__res_xhigh_po_2p85 L=[dict get $units passive res_xhigh_po_2p85 segment_length]" \
+        {*}[::apasizer::composite::unit_lines XRQ RQ RQ 0 [dict get $sizing composite] wide] \
         "VRQ RQ 0 DC 0 AC 0" \
         ".control" "set num_threads=1" "op"]
     lappend lines {*}[fit_operating_point $sizing] {*}[fit_admittances $frequency]
@@ -122,7 +122,7 @@ proc ::apasizer::size::fit_operating_point {sizing} {
 }
 
 # Control lines of the open copy's admittances at frequency, one source of a, z and out at a time,
-# then the MIM unit and a resistor segment's capacitance to its body
+# then the MIM unit and a wide resistor unit's capacitance to its body
 proc ::apasizer::size::fit_admittances {frequency} {
     set lines [list "alter va dc = \$&v_a" "alter vz dc = \$&v_z" "alter vo dc = \$&v_out" \
         "alter vcp acmag = 1" "alter vrq acmag = 1"]
@@ -178,7 +178,7 @@ proc ::apasizer::size::equation_values {figures sizing frequency} {
     set passives [dict get $sizing passives]
     set segment [one $figures r_segment]
     set unit [one $figures c_unit]
-    # each resistor segment's capacitance to its body, half at either end of R1 and at z for R2
+    # each resistor unit's capacitance to its body, half at either end of R1 and at z for R2
     # (zref is decoupled)
     set body [expr {0.5 * [one $figures c_segment]}]
     set r1_body [expr {[dict get $passives r1] * $body}]

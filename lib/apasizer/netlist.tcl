@@ -90,18 +90,6 @@ proc ::apasizer::netlist::transistor_line {name device nodes} {
     return "$name [join $nodes] sky130_fd_pr__$model L=[number $l] W=$width nf=$fingers"
 }
 
-# Resistor segments in series, named NAME_1 .. NAME_n
-proc ::apasizer::netlist::resistor_lines {name count top bottom units {model res_xhigh_po_2p85}} {
-    set length [number [dict get $units passive $model segment_length]]
-    set lines {}
-    for {set k 1} {$k <= $count} {incr k} {
-        set from [expr {$k == 1 ? $top : "${name}_[expr {$k - 1}]"}]
-        set to [expr {$k == $count ? $bottom : "${name}_$k"}]
-        lappend lines "${name}_$k $from $to VSS sky130_fd_pr__$model L=$length"
-    }
-    return $lines
-}
-
 proc ::apasizer::netlist::capacitor_lines {name count top bottom units} {
     set side [number [dict get $units passive cap_mim_m3_1 side]]
     set lines {}
@@ -111,8 +99,8 @@ proc ::apasizer::netlist::capacitor_lines {name count top bottom units} {
     return $lines
 }
 
-# The regulator's subcircuit. Its resistors are narrow res_xhigh_po_0p35 segments, which the
-# detector needs for its high values; none of them sets the frequency.
+# The regulator's subcircuit. Its resistors are of the narrow composite units, which the detector
+# needs for its high values; none of them sets the frequency.
 proc ::apasizer::netlist::regulator_subcircuit {sizing units} {
     variable regulator_ports
     variable regulator_transistors
@@ -125,7 +113,8 @@ proc ::apasizer::netlist::regulator_subcircuit {sizing units} {
         lappend lines [transistor_line $instance [dict get $devices $role] $nodes]
     }
     foreach {instance key top bottom} $regulator_resistors {
-        lappend lines {*}[resistor_lines $instance [dict get $passives $key] $top $bottom $units res_xhigh_po_0p35]
+        lappend lines {*}[::apasizer::composite::series_lines $instance [dict get $passives $key] $top $bottom \
+            [dict get $sizing composite] narrow]
     }
     foreach {instance key top bottom} $regulator_capacitors {
         lappend lines {*}[capacitor_lines $instance [dict get $passives $key] $top $bottom $units]
@@ -156,12 +145,13 @@ proc ::apasizer::netlist::subcircuit {sizing units {open 0}} {
     foreach {instance role nodes} $transistors {
         lappend lines [transistor_line $instance [dict get $devices $role] $nodes]
     }
-    lappend lines "" "* resistors in whole segments, capacitors in whole units"
+    lappend lines "" "* resistors in whole composite units, capacitors in whole MIM units"
     foreach {instance key top bottom} $resistors {
         if {$open} {
             continue
         }
-        lappend lines {*}[resistor_lines $instance [dict get $passives $key] $top $bottom $units]
+        lappend lines {*}[::apasizer::composite::series_lines $instance [dict get $passives $key] $top $bottom \
+            [dict get $sizing composite] wide]
     }
     foreach {instance key top bottom} $capacitors {
         if {$open && $key in {c1 c2}} {

@@ -83,7 +83,7 @@ namespace eval ::apasizer::size {
     variable regulator_start {r_gate 17 r_load 8 r_mid 24 r_zero 5 c_couple 4 c_hold 2 c_int 10 c_ripple 1 c_delay 3}
     variable decoupling {c_vmid 10 c_vg6 15 c_zref 10}
 
-    variable sections {target kit devices passives regulator sized_for time_constants}
+    variable sections {target kit composite devices passives regulator sized_for time_constants}
     variable passive_keys {r1 r2 c1 c2 c_vmid c_vg6 c_zref}
     variable regulator_keys {r_gate r_load r_mid r_zero c_couple c_hold c_int c_ripple c_delay}
 }
@@ -135,11 +135,13 @@ proc ::apasizer::size::passive_units {{path ""}} {
         set path [file join $root design passive_units.tcl]
     }
     set body [::apasizer::ngspice::read_dictionary $path]
-    foreach {key field} {res_xhigh_po_2p85 segment_length res_xhigh_po_0p35 segment_length
-            cap_mim_m3_1 side cap_mim_m3_1 max_units} {
-        if {[catch {dict get $body $key $field} value] || ![::apasizer::gmid::is_positive $value]} {
-            error "passive units $path: $key has no positive $field"
+    foreach field {side max_units} {
+        if {[catch {dict get $body cap_mim_m3_1 $field} value] || ![::apasizer::gmid::is_positive $value]} {
+            error "passive units $path: cap_mim_m3_1 has no positive $field"
         }
+    }
+    if {[catch {::apasizer::composite::kinds_of $body} message]} {
+        error "passive units $path: $message"
     }
     return $body
 }
@@ -193,6 +195,9 @@ proc ::apasizer::size::check_sizing {sizing units} {
         if {![dict exists $sizing $section]} {
             error "the sizing has no $section"
         }
+    }
+    if {[catch {::apasizer::composite::check [dict get $sizing composite]} message]} {
+        error $message
     }
     foreach role [dict keys $templates] {
         if {![dict exists $sizing devices $role]} {
@@ -273,16 +278,15 @@ proc ::apasizer::size::bias_netlist {} {
     return [file join $root netlist cgm_bias.spice]
 }
 
-# Bias cell's branch current and M1's gm at tt, 27 C, with one resistor segment and one MIM unit
-proc ::apasizer::size::bias_point {passive name} {
+# Bias cell's branch current and M1's gm at tt, 27 C, with one wide resistor unit and one MIM unit
+proc ::apasizer::size::bias_point {passive composite name} {
     variable bias_m1
     set model [dict get $bias_m1 model]
-    set length [dict get $passive res_xhigh_po_2p85 segment_length]
     set side [dict get $passive cap_mim_m3_1 side]
     set deck [join [list "* cgm_bias operating point" \
         [::apasizer::ngspice::corner_header tt 1.8 27] ".include [bias_netlist]" \
         "VDD VDD 0 1.8" "VEN EN 0 1.8" "XB VDD 0 EN NBIAS PBIAS VMID cgm_bias" \
-        "XRP RP 0 0 sky130_fd_pr__res_xhigh_po_2p85 L=$length" "VRP RP 0 0.1" \
+        {*}[::apasizer::composite::unit_lines XRP RP 0 0 $composite wide] "VRP RP 0 0.1" \
         "XCP CP 0 sky130_fd_pr__cap_mim_m3_1 W=$side L=$side" "VCP CP 0 DC 0 AC 0" \
         ".control" "op" \
         "let m1_id = abs(@m.xb.xm1.msky130_fd_pr__$model\[id\])" \
@@ -447,6 +451,8 @@ proc ::apasizer::size::size {freq args} {
     dict set sizing time_constants $constants
 
     set report [dict create passes [dict get $core history] corners [dict get $core results] \
+        composite [dict create fits [dict get $job resistor_fits] conditions [dict get $job conditions] \
+            restored [dict get $core restored]] \
         steps $steps regulator [dict get $core regulated] laws [dict get $core laws]]
     if {[dict get $options transients]} {
         lassign [sizing_transients $job $sizing [dict get $core results]] stop transients
@@ -483,12 +489,14 @@ proc ::apasizer::size::setup {freq options} {
     set corners [corners]
     set aim [expr {[dict get $rules running_ratio] * $freq}]
 
-    set bias [bias_point $passive ${prefix}_bias]
+    lassign [::apasizer::composite::design $passive $corners ${prefix}_composite] composite conditions fits
+    set bias [bias_point $passive $composite ${prefix}_bias]
     set devices $templates
     dict for {role device} [dict get $options devices] {
         dict set devices $role [dict merge [dict get $devices $role] $device]
     }
     return [dict create freq $freq kit $kit prefix $prefix units $units passive $passive \
+        composite $composite conditions $conditions resistor_fits $fits \
         max_units $max_units corners $corners aim $aim bias $bias devices $devices \
         first [first_fit $bias $devices] judge [dict get $options judge]]
 }
@@ -510,7 +518,7 @@ proc ::apasizer::size::first_passes {job} {
     set history {}
     for {set pass 1} {$pass <= [dict get $rules passes]} {incr pass} {
         set sizing [dict create target [dict create freq_hz $freq running_hz $aim] kit $kit \
-            devices $devices passives [dict merge $passives $decoupling] regulator $regulator_start \
+            composite $composite devices $devices passives [dict merge $passives $decoupling] regulator $regulator_start \
             sized_for {} time_constants {}]
         set figures [fit_corners ${prefix}_pass$pass $sizing $units $corners $frequency]
         set results [analyse_corners $figures $sizing $frequency "pass $pass"]
@@ -632,7 +640,30 @@ proc ::apasizer::size::final_checks {job core} {
     if {[dict get $job judge]} {
         judge $results
     }
-    return [dict merge $core [dict create results $results tt $tt mim $mim]]
+
+    # the passive corners with res_xhigh_po's coefficients restored, inside the corner row's margin
+    set running [dict map {corner result} $results {dict get $result running}]
+    set restored [::apasizer::composite::restored_frequencies [dict get $sizing composite] \
+        [dict get $job conditions] [dict get $job resistor_fits] $running]
+    set bounds [dict get [::apasizer::crossings::limits [::apasizer::crossings::rows] 0.0] f_margin]
+    set short [::apasizer::composite::short_of_margin $restored $bounds]
+    if {[dict get $job judge] && $short ne ""} {
+        limit composite [lindex $short 1]
+    }
+    dict set sizing composite area_um2 [resistor_area $sizing]
+    return [dict merge $core [dict create sizing $sizing results $results tt $tt mim $mim restored $restored]]
+}
+
+# Drawn body area of the composite units of the core and its regulator, in um2
+proc ::apasizer::size::resistor_area {sizing} {
+    set counts [dict create wide 0 narrow 0]
+    foreach {instance key top bottom} $::apasizer::netlist::resistors {
+        dict incr counts wide [dict get $sizing passives $key]
+    }
+    foreach {instance key top bottom} $::apasizer::netlist::regulator_resistors {
+        dict incr counts narrow [dict get $sizing regulator $key]
+    }
+    return [::apasizer::composite::area [dict get $sizing composite] $counts]
 }
 
 # Running frequency at each corner with the supply stepped up and down, in percent
