@@ -27,7 +27,8 @@ build/gmid/done: bin/apasizer lib/apasizer/gmid.tcl lib/apasizer/ngspice.tcl des
 # signoff's rebuilt check holds to the ones just built.
 SIZING_SOURCES := bin/apasizer lib/apasizer/size.tcl lib/apasizer/fits.tcl lib/apasizer/regulator.tcl \
 	lib/apasizer/transients.tcl lib/apasizer/equation.tcl lib/apasizer/netlist.tcl lib/apasizer/wave.tcl \
-	lib/apasizer/ngspice.tcl lib/apasizer/headroom.tcl netlist/cgm_bias.spice \
+	lib/apasizer/ngspice.tcl lib/apasizer/headroom.tcl lib/apasizer/composite.tcl lib/apasizer/restc.tcl \
+	lib/apasizer/crossings.tcl netlist/cgm_bias.spice \
 	design/units.tcl design/passive_units.tcl signoff/vdiba_osc.limits.toml build/gmid/done
 
 size: build/size/vdiba_osc.size build/netlist/vdiba_osc.spice
@@ -35,7 +36,7 @@ size: build/size/vdiba_osc.size build/netlist/vdiba_osc.spice
 build/size/vdiba_osc.size: $(SIZING_SOURCES)
 	bin/apasizer size --freq 10e6 --out build/size/vdiba_osc.size --report build/size/report.tcl
 
-build/netlist/vdiba_osc.spice: build/size/vdiba_osc.size lib/apasizer/netlist.tcl
+build/netlist/vdiba_osc.spice: build/size/vdiba_osc.size lib/apasizer/netlist.tcl lib/apasizer/composite.tcl
 	mkdir -p build/netlist
 	bin/apasizer netlist --size build/size/vdiba_osc.size --out build/netlist/vdiba_osc.spice
 

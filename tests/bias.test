@@ -167,11 +167,17 @@ test bias-no-pdk-root {no PDK_ROOT is an error, not a default} -body {
     list $status $message
 } -result {1 {PDK_ROOT is not set, so kit sky130A cannot be found}}
 
-# schematic at tt against the weak-inversion hand value I = 4 n UT ln K / Rb
+# schematic at tt against the weak-inversion hand value I = 4 n UT ln K / Rb. Rb is three wide
+# units, each res_xhigh_po_5p73 at 1.5 um (2000 Ohm/sq, 1.4408/5.674 squares and two heads of
+# 188.2/7.084 Ohm) and res_high_po_1p41 at 9.7 um (325 Ohm/sq, 9.947/1.409 squares and one head
+# of 345.83/1.5648 Ohm), with the kit's body coefficients as ngspice keeps them: none on
+# res_xhigh_po, tc1 5.14e-4 from 30 C on res_high_po.
 proc hand_tail_current {temp} {
     set n 1.44
     set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
-    set rb [expr {2 * 2000.0 * 6.3 / 2.85 * (1 - 2.47e-3 * ($temp - 25))}]
+    set xhigh [expr {2000.0 * 1.4408 / 5.674 + 2 * 188.2 / 7.084}]
+    set high [expr {325.0 * 9.947 / 1.409 * (1 + 5.14e-4 * ($temp - 30)) + 345.83 / 1.5648}]
+    set rb [expr {3 * ($xhigh + $high)}]
     return [expr {4 * $n * $ut * log(8) / $rb * 1e6}]
 }
 
@@ -184,9 +190,11 @@ test bias-hand-tt {ibias at tt within 25% of the hand value} -body {
     expr {$ratio > 0.75 && $ratio < 1.25}
 } -result 1
 
-test bias-hand-formula {hand value at 27 C, worked out once on paper} -body {
+# 27 C: a unit is 507.86 + 53.13 + 2290.84 + 221.01 = 3072.8 Ohm, Rb = 9219 Ohm, and
+# 4 x 1.44 x 25.865 mV x ln 8 / 9219 Ohm = 33.6 uA
+test bias-hand-formula {hand value at 27 C against the arithmetic in the comment} -body {
     format %.1f [hand_tail_current 27]
-} -result 35.2
+} -result 33.6
 
 # the bench's idd_off_ua against an operating point with EN low, at the corner where it is least
 test bias-off-units {idd_off_ua at ss_cold_rc_high is the EN-low supply current in uA, within 5%} -body {
@@ -221,5 +229,75 @@ test bias-no-startup {removing XMS3 leaves zero current in some corner} -body {
     }
     expr {[llength $dead] > 0}
 } -result 1
+
+# The hand-written netlist and layout hold the sizing file's wide composite unit
+
+# {part model length count} of each resistor part in the netlist's lines; none found is an error
+proc netlist_parts {path} {
+    set parts {}
+    foreach line [split [apasizer::ngspice::read_file $path] \n] {
+        if {![regexp {^X\S+ \S+ \S+ \S+ sky130_fd_pr__(res_\w+) L=(\S+)$} $line -> model length]} {
+            continue
+        }
+        set part [expr {[string match res_xhigh_po_* $model] ? "xhigh" : "high"}]
+        dict set parts $part [list $model $length]
+        dict incr counts $part
+    }
+    if {[dict size $parts] != 2} {
+        error "$path: [dict size $parts] resistor kinds, not a res_xhigh_po and a res_high_po part"
+    }
+    return [list $parts $counts]
+}
+
+# the layout script's set lines
+proc layout_values {path names} {
+    set text [apasizer::ngspice::read_file $path]
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^set $name (\\S+)\$" $text -> value]} {
+            error "$path sets no $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+set size_path [file join $root design vdiba_osc.size]
+set scratch [file join $root build tests bias_units]
+file delete -force $scratch
+file mkdir $scratch
+set layout_path [file join $root layout cgm_bias.tcl]
+
+test bias-units-netlist {the netlist's parts are the sizing file's wide unit, in 3 + 6 units} -body {
+    set wide [dict get [apasizer::ngspice::read_dictionary $size_path] composite wide]
+    lassign [netlist_parts $schematic] parts counts
+    list [expr {[lindex [dict get $parts xhigh] 0] eq [dict get $wide xhigh model]}] \
+        [expr {[lindex [dict get $parts xhigh] 1] == [dict get $wide xhigh l]}] \
+        [expr {[lindex [dict get $parts high] 0] eq [dict get $wide high model]}] \
+        [expr {[lindex [dict get $parts high] 1] == [dict get $wide high l]}] \
+        [dict get $counts xhigh] [dict get $counts high]
+} -result {1 1 1 1 9 9}
+
+test bias-units-layout {the layout draws the netlist's parts and counts} -body {
+    lassign [netlist_parts $schematic] parts counts
+    set values [layout_values $layout_path {xhigh_model xhigh_length high_model high_length rb_units replica_units}]
+    list [expr {[dict get $values xhigh_model] eq "sky130_fd_pr__[lindex [dict get $parts xhigh] 0]"}] \
+        [expr {[dict get $values xhigh_length] == [lindex [dict get $parts xhigh] 1]}] \
+        [expr {[dict get $values high_model] eq "sky130_fd_pr__[lindex [dict get $parts high] 0]"}] \
+        [expr {[dict get $values high_length] == [lindex [dict get $parts high] 1]}] \
+        [expr {[dict get $values rb_units] + [dict get $values replica_units]}]
+} -result {1 1 1 1 9}
+
+test bias-units-garbled {a netlist without its res_high_po part and a layout without a length are errors} -body {
+    set text [apasizer::ngspice::read_file $schematic]
+    regsub -all -line {^X\S+_h .*$} $text {} text
+    set path [apasizer::ngspice::write_file [file join $scratch no_high.spice] $text]
+    set values [catch {netlist_parts $path} message]
+    lappend values $message
+    set text [apasizer::ngspice::read_file $layout_path]
+    regsub -line {^set high_length .*$} $text {} text
+    set path [apasizer::ngspice::write_file [file join $scratch no_length.tcl] $text]
+    lappend values [catch {layout_values $path high_length} message] $message
+} -match glob -result {1 {*/no_high.spice: 1 resistor kinds, not a res_xhigh_po and a res_high_po part} 1 {*/no_length.tcl sets no high_length}}
 
 cleanupTests

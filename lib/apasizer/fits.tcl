@@ -101,6 +101,7 @@ proc ::apasizer::size::fit_operating_point {sizing} {
     foreach node {vmid vg6 z zref a t td nt da pbias nbias} {
         lappend lines "let v_$node = v(x1.$node)"
     }
+    lappend lines "let v_open_vmid = v(x2.vmid)" "let v_open_t = v(x2.t)" "print v_open_vmid v_open_t"
     lappend lines "let v_out = v(out1)" "let idd = -i(vdd)" "let r_segment = -0.1/i(vrp)" \
         "let r_narrow = -0.1/i(vrn)" "print r_narrow" \
         "let ota_out = i(v.x1.vspb) - i(v.x1.vsmb)" "print ota_out"
@@ -140,7 +141,8 @@ proc ::apasizer::size::fit_admittances {frequency} {
 }
 
 proc ::apasizer::size::fit_wanted {{taus 0}} {
-    set wanted {v_vmid v_vg6 v_z v_zref v_a v_t v_out idd r_segment r_narrow c_unit c_segment ota_out}
+    set wanted {v_vmid v_vg6 v_z v_zref v_a v_t v_out v_open_vmid v_open_t idd r_segment r_narrow c_unit
+        c_segment ota_out}
     if {$taus} {
         lappend wanted tau_vmid tau_vg6 tau_zref
     }
@@ -263,9 +265,10 @@ proc ::apasizer::size::predict {values} {
 }
 
 # The first core node whose operating level lies outside VSS - 10 mV to 2 V, as {node level}, or
-# empty when every level is inside. A missing or garbled level is an error.
+# empty when every level is inside; open_vmid and open_t are the open copy's. A missing or garbled
+# level is an error.
 proc ::apasizer::size::stray_level {figures} {
-    foreach node {vmid vg6 z zref a t out} {
+    foreach node {vmid vg6 z zref a t out open_vmid open_t} {
         set level [one $figures v_$node]
         if {![::apasizer::ngspice::is_number $level]} {
             error "the operating level of $node '$level' is not a number"

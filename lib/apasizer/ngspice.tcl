@@ -49,7 +49,9 @@ proc ::apasizer::ngspice::corner_header {process vdd temp {res typ} {cap typ}} {
         set lines [list "* run at $process, $vdd V, $temp C, res $res, cap $cap"]
     }
     lappend lines {*}[passive_section $library $process $res $cap]
-    lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vdd"
+    # Operating points start with gmin stepping, as the benches ask: ngspice's first plain Newton
+    # step can throw a res_xhigh_po body into its negative-resistance region or out of range.
+    lappend lines ".option seed=1 noopiter" ".temp $temp" ".param vdd=$vdd"
     return [join $lines \n]
 }
 
@@ -70,7 +72,7 @@ proc ::apasizer::ngspice::mismatch_header {process vdd temp seed {res typ} {cap 
     if {$switched != 1} {
         error "section $process sets MC_MM_SWITCH=0 $switched times, not once"
     }
-    lappend lines ".option seed=$seed" ".temp $temp" ".param vdd=$vdd"
+    lappend lines ".option seed=$seed noopiter" ".temp $temp" ".param vdd=$vdd"
     return [join $lines \n]
 }
 

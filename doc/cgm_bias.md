@@ -26,10 +26,16 @@ isolated p-well over deep n-well. The branch current is therefore
 
 and an NMOS at M1's current density and length has gm = I / (n UT) = ln K / Rb.
 
-VMID is made the way the OTA sees it. MR, a copy of M4 on PBIAS, drives the branch current into four
-res_xhigh_po_2p85 segments in series (RR1 to RR4, each 2.85 x 6.3 um like the two of Rb) and MRD, a
+Rb and the replica resistor below are built of the oscillator's wide composite resistor units (see
+"Composite resistors" in doc/vdiba_osc.md), each a 1.5 um res_xhigh_po_5p73 part in series with a
+res_high_po_1p41 part whose length the sizing sets, so the bias current no longer follows
+res_xhigh_po's temperature coefficient in silicon. Their lengths here are typed in by hand and held to
+the sizing file's composite section by bias.test.
+
+VMID is made the way the OTA sees it. MR, a copy of M4 on PBIAS, drives the branch current into six
+wide units in series (RR1 to RR6, twice the three of Rb) and MRD, a
 diode-connected copy of M1 with its body on VSS. VMID is the top of that stack, so it is one
-input-pair VGS plus a drop of 4 I R_seg = 2 I Rb. With I = n UT ln K / Rb the drop is 2 n UT ln K, a
+input-pair VGS plus a drop of 6 I R_unit = 2 I Rb. With I = n UT ln K / Rb the drop is 2 n UT ln K, a
 PTAT voltage of about 0.15 V at 27 C in weak inversion, and the OTA tail sees that drop as its
 drain-source voltage. Neither term depends on VDD, so VMID only follows the bias current's own supply
 spread (about 4% over 1.62 to 1.98 V), which moves it by about 10 mV where a VDD/2 divider would move
@@ -59,9 +65,9 @@ off, NBIAS is pulled to VSS (MND), SU to VSS (MS4), MS1 turns off and MVD pulls 
 | M2 | nfet_01v8 | 320 / 1 | 64 | PBIAS NBIAS NR NR |
 | M3 | pfet_01v8 | 24 / 2 | 4 | PBIAS PBIAS VDD VDD |
 | M4 | pfet_01v8 | 24 / 2 | 4 | NBIAS PBIAS VDD VDD |
-| Rb | res_xhigh_po_2p85 | 2 segments of 2.85 x 6.3 | | NR to VSS |
+| Rb (XRB1 to XRB3) | res_xhigh_po_5p73 and res_high_po_1p41 | 3 wide units of 5.73 x 1.5 and 1.41 x 9.7 | | NR to VSS |
 | MR | pfet_01v8 | 24 / 2 | 4 | VMID PBIAS VDD VDD |
-| RR1 to RR4 | res_xhigh_po_2p85 | 4 segments of 2.85 x 6.3 | | VMID to VP |
+| XRR1 to XRR6 | res_xhigh_po_5p73 and res_high_po_1p41 | 6 wide units of 5.73 x 1.5 and 1.41 x 9.7 | | VMID to VP |
 | MRD | nfet_01v8 | 40 / 1 | 8 | VP VP VSS VSS |
 | MS1 | pfet_01v8 | 0.42 / 4 | 1 | SU ENB VDD VDD |
 | MS2 | nfet_01v8 | 40 / 1 | 8 | SU NBIAS VSS VSS |
@@ -79,31 +85,34 @@ times M1's current. The bias bench loads NBIAS with exactly that device.
 ## Bias current by hand
 
 At 27 C, UT = 25.87 mV. The weak-inversion slope factor of nfet_01v8 at L = 1 um is n = 1.44, from
-the subthreshold swing of 85.5 mV/decade that a DC sweep of a 5/1 device at tt gives. Rb is two
-segments of 6.3 um at 2.85 um and 2 kOhm/sq, 8842 Ohm at 25 C, and 8798 Ohm at 27 C with the kit's
--2470 ppm/K. With K = 8:
+the subthreshold swing of 85.5 mV/decade that a DC sweep of a 5/1 device at tt gives. One wide unit
+is, from the kit's cards as ngspice runs them at 27 C:
 
-    I = 1.44 x 25.87 mV x ln 8 / 8798 Ohm = 8.80 uA per branch
-    I_tail = 4 x 8.80 uA = 35.2 uA
+| Part | Squares | Sheet (Ohm/sq) | Body (Ohm) | Heads (Ohm) |
+|---|---|---|---|---|
+| res_xhigh_po_5p73, 1.5 um | 1.4408 / 5.674 | 2000 | 507.86 | 2 x 26.57 |
+| res_high_po_1p41, 9.7 um | 9.947 / 1.409 | 325, less 0.15% at 27 C | 2290.84 | 221.01 |
 
-The bias bench gives 39.7 uA on the schematic at tt, 13% above the hand value, because M1 runs near
-moderate inversion (gm/ID of about 21 /V against 27 /V in weak inversion), which widens the gate-source
-difference beyond n UT ln K. The test bias-hand-tt holds the simulated value within 25% of the hand
-value, which catches a factor of 2.
+so a unit is 3072.8 Ohm and Rb is 9219 Ohm. With K = 8:
+
+    I = 1.44 x 25.87 mV x ln 8 / 9219 Ohm = 8.40 uA per branch
+    I_tail = 4 x 8.40 uA = 33.6 uA
+
+The bias bench gives 39.2 uA on the schematic at tt (`signoff sim signoff/vdiba_osc.toml bias
+--schematic --samples 0`), 17% above the hand value, because M1 runs near moderate inversion (gm/ID
+of about 21 /V against 27 /V in weak inversion), which widens the gate-source difference beyond
+n UT ln K. The test bias-hand-tt holds the simulated value within 25% of the hand value, which
+catches a factor of 2.
 
 ## VMID by hand
 
-An operating point of the schematic at tt with the bias bench's tail load (build/runs/helperA_vmid_op_tt)
-gives MRD a gate-source voltage of 0.5843 V at 10.02 uA. One segment is 2 kOhm/sq x 6.3 / 2.85 =
-4421 Ohm, so
+An operating point of the schematic at tt with the bias bench's tail load (build/runs/cgm_vmid_op_tt)
+gives MRD a gate-source voltage of 0.5838 V at 9.902 uA, so
 
-    VMID = 0.5843 V + 4 x 4421 Ohm x 10.02 uA = 0.5843 V + 0.1772 V = 0.7615 V
+    VMID = 0.5838 V + 6 x 3072.8 Ohm x 9.902 uA = 0.5838 V + 0.1826 V = 0.7664 V
 
-The same operating point gives VMID = 0.7670 V, 5.5 mV (0.7%) above the hand value. The difference is
-the segments' contact ends, which the kit's model adds to the body: (VMID - VP) / 4I reads 4555 Ohm per
-segment, and with that value the sum is 0.7668 V. The drop of 0.18 V is 18% above the weak-inversion
-2 n UT ln K = 0.155 V, because the current is 14% above its hand value (see above) and each segment
-reads 3.5% more than the 27 C figure of the body alone.
+and the same operating point gives VMID = 0.7664 V. The drop of 0.18 V is 18% above the weak-inversion
+2 n UT ln K = 0.155 V, because the current is 18% above its hand value (see above).
 
 ## Headroom at ss, -40 C, 1.62 V
 
@@ -155,10 +164,14 @@ dummy at each end, in an N-well that also holds MS1, MR, MPD and MEP. MR is a gr
 right of MS1, four fingers of 6/2 between two dummies. The NMOS switches and start-up devices form a row
 near the top on a VSS tap strip, with MS2 as eight fingers of 5/1, and MRD ends that row. MRD is drawn
 like M1, eight fingers of 5/1 between two dummies with its drains strapped to its gate. Six metal2 tracks between the rows carry EN,
-ENB, SU, NBIAS, PBIAS and VMID. The resistors are in the lower right, where Rb's two segments and the
-replica's four sit in one row on one 3.33 um pitch, so all six see the same surroundings. The replica
-segments are joined as a meander with VMID at the top of the first and VP at the top of the last, which
-a metal3 column takes up to MRD. The MIM capacitor lies over the right half of the M1/M2 array with its
+ENB, SU, NBIAS, PBIAS and VMID. The resistors are in the lower right, nine columns on a 6.5 um pitch,
+one unit to a column with its res_xhigh_po part above or below its res_high_po part. The replica fills
+columns 0 to 5 and Rb columns 6 to 8, so all nine see the same surroundings. The columns alternate, so
+each chain is a meander whose links are metal1 straps across the tops or bottoms of neighbouring
+columns. VMID leaves the top of column 0 and rises on metal3 right of the PMOS switches, VP leaves the
+top of column 5 on a metal3 column up to MRD, NR comes from M2's source trunk over the replica on
+metal2 into the top of column 6, and Rb's VSS end drops from the bottom of column 8 into the guard
+ring. The resistors widen the cell to about 108 by 51 um. The MIM capacitor lies over the right half of the M1/M2 array with its
 metal3 bottom plate on VSS. The ports are labelled on metal1 (VDD, VSS) and metal2 (EN, NBIAS, PBIAS,
 VMID) in the top cell.
 
