@@ -59,7 +59,7 @@ open finding has a row in signoff/pending.
      - The low-resistor, low-capacitor crossing at 125 C gives about 16.2 MHz, which the plan did not expect to miss.
      - moderate
      - Both passive crossings are run and listed if they miss.
-     - covered by the crossing study (`make crossings`, studies/crossings.md), which runs both crossings as ngspice runs the kit and with the coefficients restored. With plain res_xhigh_po both miss the corner row restored, 14.714 MHz (ss, 1.62 V, 125 C, low passives) and 6.406 MHz (ff, 1.98 V, -40 C, high passives), and both stand listed in signoff/pending (apasizer:crossing_study) until the composite resistors of DR20 are built.
+     - covered by the crossing study (`make crossings`, studies/crossings.md), which runs both crossings as ngspice runs the kit and with the coefficients restored. With the plain resistors both missed the corner row restored, 14.714 MHz (ss, 1.62 V, 125 C, low passives) and 6.406 MHz (ff, 1.98 V, -40 C, high passives). With the composite resistors of DR20 they run 11.791 and 7.394 MHz restored and 11.441 and 7.617 MHz as the kit runs, inside the row (short form).
 
 Second review of the plan
 -------------------------
@@ -171,8 +171,8 @@ Fourth round: the kit's settings and the resistors' temperature coefficient
 ---------------------------------------------------------------------------
 
 The fourth round ran check decks against the sign-off and restored the coefficient that ngspice
-drops. DR20 to DR23 ask for composite resistors, which are not built yet. A trial of them that was
-not committed is recorded under DR20.
+drops. DR20 to DR23 ask for composite resistors, which are built. The first trial of them, which
+was not committed, is recorded under DR20.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ not committed is recorded under DR20.
      - With tc1 and tc2 restored on every res_xhigh_po body, the core ran 6.36 MHz at ss_cold_rc_high and 14.80 MHz with 578 uA at ff_hot_rc_low, and the passive crossings 14.76 and 6.41 MHz.
      - serious
      - Every resistor of the block is a composite of res_xhigh_po and res_high_po at one ratio k.
-     - open. The crossing study (`make crossings`, studies/crossings.md) shows the failing case on the plain design: 6.359 MHz at ss_cold_rc_high, 14.757 MHz and 577.8 uA at ff_hot_rc_low, and 14.714 and 6.406 MHz at the two crossings (short form). A trial of composite units (a 0.51 um res_xhigh_po_2p85 segment and a 6.9 um res_high_po_1p41 segment, k = 4.54, with 4 units for Rb) met every row at all eight crossing cases restored, with 7.522 and 11.804 MHz at the passive corners, but its whole sign-off run did not start at ff_hot. The operating point there settles with R2's inner nodes near 25 V, a false solution of res_xhigh_po's model, whose resistance falls with the voltage across it and crosses zero at about 3.3 V for a 0.51 um segment. The trial was not committed (signoff/pending, apasizer:crossing_study).
+     - covered by the composite units (design/passive_units.tcl, lib/apasizer/composite.tcl, doc/vdiba_osc.md "Composite resistors") and the crossing study on the mended design (`make crossings`, studies/crossings.md, short form). Restored, the core runs 7.418 MHz at ss_cold_rc_high and 11.677 MHz with 449.4 uA at ff_hot_rc_low, inside 7 to 13 MHz with 5% to spare, and 7.394 and 11.791 MHz at the two crossings. Before the mend the same study gave 6.359 MHz, 14.757 MHz with 577.8 uA, and 14.714 and 6.406 MHz. A first trial with 0.51 um res_xhigh_po parts landed on false operating points, because the kit's voltage coefficient turns such a body's resistance negative at about 3.3 V. The units now keep every res_xhigh_po part at 1.5 um or longer, and every deck starts its operating point with gmin stepping (noopiter). With both, 60 mismatch samples at ff_hot and ff_hot_rc_low, where the first Newton step had produced out-of-range errors, ran clean.
    * - DR21
      - The full-form osc runs and the push and ripple benches would take about 41 minutes on two cores before extraction enlarges the netlist.
      - moderate
@@ -202,9 +202,9 @@ not committed is recorded under DR20.
      - With Rb a composite and the regulator's loads plain res_xhigh_po, the preamplifier's gain moves as their ratio, 0.79 times at 125 C and 1.15 times at -40 C.
      - serious
      - The regulator's loads, midpoint and reference resistors are composites at the same k.
-     - open, with DR20. In the trial every regulator resistor was a narrow unit at k = 4.56, and the amplitude at OUT stayed between 37.1 and 64.7 mV pp over the eight crossing cases in both forms, above the 22.0 mV start floor of that sizing.
+     - covered. The regulator's resistors are narrow composite units at the same k (res_xhigh_po_2p85 of 3.63 um and res_high_po_0p35 of 10.94 um, 14.49 kOhm at tt, the value the regulator's counts were set for). The crossing study on the mended design keeps the amplitude at OUT between 52.8 and 88.6 mV pp over the eight cases in both forms, above the start floor of the sizing file, and holds every row.
    * - DR23
      - res_xhigh_po's tc1 depends on its sheet resistance and both bodies have a second-order term, and a short res_high_po segment is a quarter head without a coefficient, so a first-order k of 3 put ss_cold_rc_high at 7.31 MHz.
      - moderate
      - The sizing computes k from the full model at both res corners with the real segment lengths, records it, budgets the area and includes the added capacitance in the parasitic refit.
-     - open, with DR20. The trial measured each unit at the passive corners with the card's coefficients restored and the res_high_po segment at two lengths, and found that this design needs k = 3.08 to keep both passive corners 6% inside the row, with 833.7 um2 of resistor body against 336 um2 today.
+     - covered. `apasizer size` measures each part at two lengths at tt's temperature and at both passive corners, as ngspice runs the kit and with the coefficients restored, and chooses k = 4.479 as the ratio that keeps the wide unit's restored resistance closest to its 27 C value at both (0.96% at most). It records k, each kind's part lengths and resistance and 1754 um2 of resistor body in the sizing file's composite section, measures one unit of each kind with both parts' capacitance to the substrate in every corner fit, and stops if a passive corner's restored frequency leaves 7.35 to 12.35 MHz (7.563 and 11.733 MHz predicted). tests/composite.test holds the choice, the lengths, the margin and one part of each kind against the cards by hand.

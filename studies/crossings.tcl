@@ -237,9 +237,10 @@ proc ::crossings::write_report {options first_line setup results batch_error sec
         at eight cases in two forms. As the kit runs, ngspice drops the tc1 and tc2 of every res_xhigh_po\
         body. Restored, each of the [dict get $setup swapped] res_xhigh_po instances is swapped for the kit's\
         subcircuit at the same width and length with those coefficients as instance parameters\
-        (lib/apasizer/restc.tcl). Resistors of other kinds are left as they are. The runs are in\
+        (lib/apasizer/restc.tcl). The runs are in\
         build/runs/crossings_CASE_FORM, and the 16 took [format %.0f $seconds] s with\
-        [dict get $setup jobs] jobs." ""
+        [dict get $setup jobs] [expr {[dict get $setup jobs] == 1 ? "job" : "jobs"}] at a time.\
+        Resistors of other kinds (res_high_po) keep the coefficients that ngspice applies to them." ""
     lappend lines {*}[case_table] ""
     lappend lines "Each figure is marked met or missed against its row of signoff/vdiba_osc.limits.toml,\
         and the settled swing at OUT against the start floor of [relative [dict get $options --sizing]]." ""
