@@ -322,11 +322,12 @@ test crossings-deck-restored {the restored deck holds the subcircuit, no wrapper
         [regexp -line "^wrdata [file join $scratch deck osc_wave.dat] " $deck]
 } -result {1 0 1 1 1 1}
 
-test crossings-deck-kit {the deck as the kit runs keeps the wrappers} -body {
+test crossings-deck-kit {the deck as the kit runs keeps the wrappers of both unit kinds} -body {
     set deck [apasizer::crossings::deck ss_hot_rc_low kit $netlists $bench [file join $scratch deck]]
     list [regexp {sky130_fd_pr__res_xhigh_po_tc} $deck] \
-        [regexp -nocase -line {^x.*sky130_fd_pr__res_xhigh_po_0p35} $deck]
-} -result {0 1}
+        [regexp -nocase -line {^x.*sky130_fd_pr__res_xhigh_po_5p73} $deck] \
+        [regexp -nocase -line {^x.*sky130_fd_pr__res_xhigh_po_2p85} $deck]
+} -result {0 1 1}
 
 # res_high_po keeps its coefficient: one 2.85 x 28.5 um segment at 125 C against 27 C.
 # Hand value from the card at tt: head 345.8312 / (2.85 + 0.1558) = 115.05 Ohm without a

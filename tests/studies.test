@@ -170,7 +170,7 @@ test study-patches-apply {both sizing patches apply and change exactly their one
             [file join $copy design vdiba_osc.size]]
     }
     set planted
-} -result {{{tail {model nfet_01v8 l 1 wf 5 fingers 16}}} {{r1 2}}}
+} -result {{{tail {model nfet_01v8 l 1 wf 5 fingers 16}}} {{r1 1}}}
 
 test study-patch-header {each sizing patch says first that it is a deliberate test bug} -body {
     lmap name {tail_half_width r1_too_few_segments} {

@@ -7,7 +7,9 @@ supply. Today the repository holds the bias cell `cgm_bias` (schematic, layout s
 and its report in doc/cgm_bias.md), the tool's equation core, which gives the oscillator's start-up
 boundary and running frequency (doc/equations.md), the gm/ID tables of nfet_01v8, nfet_01v8_lvt and
 pfet_01v8 at every corner (doc/gmid.md), and the sizing of the oscillator core and its amplitude
-regulator for 10 MHz with their generated netlist (doc/vdiba_osc.md). The osc bench runs that
+regulator for 10 MHz with their generated netlist (doc/vdiba_osc.md). Every resistor of the block is
+a composite of res_xhigh_po and res_high_po at one ratio k, which the sizing chooses so that the
+frequency holds over temperature in silicon (doc/vdiba_osc.md, "Composite resistors"). The osc bench runs that
 netlist at every corner and mismatch sample in the sign-off, and the push and ripple benches hold
 its frequency to the supply. The oscillator's layout, its phase-noise bench and the later blocks are
 not built yet, and signoff/pending lists each of them.

@@ -125,24 +125,24 @@ triode or off, so their margin is listed but not judged.
 
 | Device | Role | ID (uA) | VGS (V) | VTH (V) | VDS (V) | VDSAT (V) | Margin (mV) | Judged |
 |---|---|---|---|---|---|---|---|---|
-| M1 | diode, M1 | 8.01 | 0.639 | 0.665 | 0.639 | 0.045 | 594 | yes |
-| M2 | degenerated, M2 | 8.04 | 0.566 | 0.665 | 0.292 | 0.033 | 260 | yes |
-| M3 | mirror diode | 8.04 | 1.254 | 1.154 | 1.254 | 0.116 | 1138 | yes |
-| M4 | mirror output | 8.01 | 1.254 | 1.154 | 0.981 | 0.116 | 865 | yes |
-| MR | replica mirror output | 7.99 | 1.254 | 1.154 | 0.836 | 0.116 | 719 | yes |
-| MRD | replica diode | 7.99 | 0.639 | 0.665 | 0.639 | 0.044 | 594 | yes |
+| M1 | diode, M1 | 8.15 | 0.640 | 0.665 | 0.640 | 0.045 | 595 | yes |
+| M2 | degenerated, M2 | 8.18 | 0.566 | 0.665 | 0.291 | 0.033 | 258 | yes |
+| M3 | mirror diode | 8.18 | 1.255 | 1.154 | 1.255 | 0.117 | 1138 | yes |
+| M4 | mirror output | 8.15 | 1.255 | 1.154 | 0.980 | 0.117 | 863 | yes |
+| MR | replica mirror output | 8.13 | 1.255 | 1.154 | 0.835 | 0.117 | 718 | yes |
+| MRD | replica diode | 8.13 | 0.639 | 0.665 | 0.639 | 0.045 | 595 | yes |
 | MS1 | start-up pull-up | 1.58 | 1.619 | 1.008 | 1.611 | 0.513 | 1097 | yes |
-| TAIL | bench tail load | 31.28 | 0.639 | 0.665 | 0.500 | 0.045 | 455 | yes |
-| MS2 | start-up sense | 1.58 | 0.639 | 0.665 | 0.007 | 0.045 | -38 | no |
-| MS3 | start-up injector | 0.00 | 0.007 | 0.679 | 0.366 | 0.033 | 332 | no |
+| TAIL | bench tail load | 31.82 | 0.640 | 0.665 | 0.500 | 0.045 | 455 | yes |
+| MS2 | start-up sense | 1.58 | 0.640 | 0.665 | 0.007 | 0.045 | -38 | no |
+| MS3 | start-up injector | 0.00 | 0.007 | 0.679 | 0.364 | 0.033 | 331 | no |
 | MS4 | start-up clamp | 0.00 | 0.000 | 0.856 | 0.007 | 0.034 | -27 | no |
 | MEP | enable inverter | 0.00 | -0.000 | 0.785 | 1.620 | 0.034 | 1586 | no |
 | MEN | enable inverter | 0.00 | 1.620 | 0.856 | 0.000 | 0.304 | -304 | no |
-| MPD | PBIAS pull-up | 0.00 | -0.000 | 0.819 | 1.254 | 0.034 | 1220 | no |
-| MND | NBIAS pull-down | 0.00 | 0.000 | 0.846 | 0.639 | 0.033 | 606 | no |
-| MVD | VMID pull-down | 0.00 | 0.000 | 0.855 | 0.784 | 0.034 | 751 | no |
+| MPD | PBIAS pull-up | 0.00 | -0.000 | 0.819 | 1.256 | 0.034 | 1222 | no |
+| MND | NBIAS pull-down | 0.00 | 0.000 | 0.846 | 0.640 | 0.033 | 606 | no |
+| MVD | VMID pull-down | 0.00 | 0.000 | 0.855 | 0.785 | 0.034 | 752 | no |
 
-Least margin among the judged devices: M2, 260 mV.
+Least margin among the judged devices: M2, 258 mV.
 Every judged device keeps at least 50 mV.
 <!-- end of generated headroom -->
 

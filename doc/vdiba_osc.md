@@ -331,9 +331,9 @@ them come gm, go, Cz, Ca, beta, Ro and Cw, and six smaller terms that the plain 
 | ga | conductance on `a`, the regulator's coupling network through XRG | about 3.1 uS |
 | coa | capacitive part of the current drawn at OUT per volt at `a` | about 0.96 pF |
 
-Each resistor segment also has a capacitance to its body, 1.46 fF at tt, measured on one segment at
-the same corner. Half of R1's lands on `a` and half on OUT, and half of R2's on `z` (its other end is
-the decoupled `zref`).
+Each wide resistor unit also has a capacitance to the substrate, both parts' together, 3.91 fF at tt
+(build/runs/size_running1_tt), measured on one unit at the same corner. Half of R1's lands on `a` and
+half on OUT, and half of R2's on `z` (its other end is the decoupled `zref`).
 
 tau matters most. A delay of about 1 ns at 10 MHz is a phase of only 4 degrees, but the oscillation
 balances on phase, and the equation tests (test_equation_fitted.py) show it alone lowers the running
@@ -413,17 +413,18 @@ EN with every node at rest (`make size`, runs build/runs/size_tran_*). They run 
 passive corners, where the frequency and the amplitude are lowest and highest, and they show the
 regulator's own nodes. The osc bench runs all ten corners (see Osc bench). The sizing's transients
 use 2 ns steps, as the osc bench's short form does, so they read THD about 0.08 points high and the
-frequency about 0.1% low against the full form. The three corners start within 3.2 us and settle
-without sustained ringing, and the supply current stays under 467 uA, against the 600 uA row. THD is nearly all second harmonic, and it follows the
-regulated amplitude (see THD against amplitude below). The regulator's own share is 21.2 uA at tt
-and 33.9 uA at `ff_hot_rc_low` (`tclsh studies/regulator_idd.tcl`, an operating point of the bias
-cell and the regulator with VC at its running level). That is 1.2 uA over the architecture's budget
-line for the regulator at tt (10 to 20 uA) and inside it at the worst corner (40 uA). The regulated
-tail is 57 to 62% of the maximum. The regulated amplitude at `a` follows n UT, from 21.6 mV at
-`ss_cold_rc_high` to 38.5 mV at `ff_hot_rc_low`, and lies 6 to 7% above the law runs at the three
-corners.
+frequency about 0.1% low against the full form. The three corners start within 2.2 us and settle
+without sustained ringing, and the supply current stays under 436 uA, against the 600 uA row. THD is
+nearly all second harmonic, and it follows the regulated amplitude (see THD against amplitude below).
+The regulated tail is 53 to 57% of the maximum. The regulated amplitude at `a` follows n UT, from
+24.1 mV at `ss_cold_rc_high` to 41.0 mV at `ff_hot_rc_low`, and lies 6 to 10% above the law runs at
+the three corners. The regulator's own share, 21.2 uA at tt and 33.9 uA at `ff_hot_rc_low`
+(`tclsh studies/regulator_idd.tcl`, an operating point of the bias cell and the regulator with VC at
+its running level), and the plot below are of the design before the composite resistors (commit
+eed84d6) and were not run again. That share was 1.2 uA over the architecture's budget line for the
+regulator at tt (10 to 20 uA) and inside it at the worst corner (40 uA).
 
-The plot below shows the tail-control node VC, the tail current and OUT at `ss_cold_rc_high`, the
+The plot shows the tail-control node VC, the tail current and OUT at `ss_cold_rc_high`, the
 corner that settles last. It was drawn by `tclsh scripts/plot_wave.tcl doc/vdiba_osc_regulator.svg
 ...` from that corner's run. Until the release 1.39 us after EN, XHS ties VC to VP, which the preset
 source charges through C_int toward the threshold of the XMS copy, and the core grows at its maximum
@@ -434,6 +435,10 @@ falling below its settled value.
 ![Regulator from enable at ss_cold_rc_high](vdiba_osc_regulator.svg)
 
 ### THD against amplitude
+
+This study and the two after it (Mismatch, Planted faults) ran on the design before the composite
+resistors (commit eed84d6), with plain res_xhigh_po segments, and were not run again on the mended
+design. Their figures describe that design. The osc bench's runs below are of the mended design.
 
 The reference was checked against a THD sweep (design review DR17). The sized netlist was run from
 enable with other finger counts of the share copy and the reference source, at ss_cold, the locked
@@ -489,21 +494,21 @@ vdiba_osc:spec:thd_mismatch stays in signoff/pending with these figures.
 of tests/faults to a copy of the sizing file and runs the faulty netlist from enable at all ten
 locked corners (runs build/runs/study_fault_*, report in studies/regulator_faults.md, 16 minutes on 8
 cores). With the tail device at half width (tail_half_width.patch, 16 fingers in place of 32) and with
-R1 at 2 segments (r1_too_few_segments.patch, 0.91 of the maximum-tail boundary R1* = 4592 Ohm at tt
-and at most 0.96 of it at any corner), the oscillator does not start within 12.6 us of EN at any
-corner, so both faults are caught everywhere. The same two patches are the osc bench's [[fault]]
-entries (see Osc bench).
+R1 at 2 plain segments (0.91 of the maximum-tail boundary R1* = 4592 Ohm at tt), the oscillator did
+not start within 12.6 us of EN at any corner. On the mended design r1_too_few_segments.patch gives R1
+one wide unit, 0.66 of R1* = 4647 Ohm at tt and at most 0.70 of it at any corner, because two units
+would be above the boundary everywhere. Both patches are the osc bench's [[fault]] entries (see Osc
+bench), and signoff's faults check found that each fails the startup row on the mended design.
 
 ### Frequency against the prediction
 
 The architecture asks the closing transient to agree with the equation core's running frequency
-within 2% (DR6). With the regulator it does at nine corners. The osc bench's full form runs 0.29%
-(`ff_hot_rc_low`) to 1.84% (ss_cold) under the prediction there, and 2.95% under it at
-`ss_cold_rc_high` (7.456 against 7.683 MHz). The sizing's own transients, with 2 ns steps, run 1.94%
-under it at tt, 0.47% at `ff_hot_rc_low` and 3.02% at `ss_cold_rc_high` (7.451 MHz), about 0.1% more
-than the full form (`make size`, runs build/runs/size_tran_*). `ss_cold_rc_high` stays a listed miss
-of tests/oscillator.test. Three changes to the fitted model brought the
-error down from about 4% at every corner, each run through a full sizing:
+within 2% (DR6). On the mended design the sizing's own transients, with 2 ns steps, run 1.08% under it
+at tt, 0.24% at `ff_hot_rc_low` and 2.05% at `ss_cold_rc_high` (7.645 against 7.805 MHz) (`make size`,
+runs build/runs/size_tran_*). `ss_cold_rc_high` stays a listed miss of tests/oscillator.test. The
+osc bench's figures against the prediction are in the table of its corners below. The rest of this
+section is about the design before the composite resistors. Three changes to the fitted model brought
+the error down from about 4% at every corner, each run through a full sizing:
 
 | Attempt | tt error | ss_cold_rc_high error |
 |---|---|---|
@@ -800,11 +805,12 @@ each of which must make it fail.
 tests/oscillator.test runs the sized netlist at tt with R1 at 0.95 and 1.05 of the boundary that the
 equation core computes from the fitted values at the maximum tail (R1* in design/vdiba_osc.size). The
 core starts from its operating point with EN high and a 2 mV kick at `a`, and the peak-to-peak swing at
-OUT is compared over 0.2 to 0.4 us and 0.8 to 1.0 us. The regulator is in the netlist. Its hold lasts
-the whole run, so the tail stays at its maximum and the boundary is the maximum tail's (R1* = 4592 Ohm,
-2.2 segments). In `make test` on this machine the swing fell to 0.0038 of its early value below the
-boundary and grew 1.53 times above it (runs build/runs/test_osc_boundary_below and
-test_osc_boundary_above).
+OUT is compared over 0.2 to 0.4 us and 0.8 to 1.0 us. R1 is made of whole wide units, the same count
+as the nearest to the target, with their res_high_po parts lengthened or shortened to reach it. The
+regulator is in the netlist. Its hold lasts the whole run, so the tail stays at its maximum and the
+boundary is the maximum tail's (R1* = 4647 Ohm, 1.51 wide units). In `tclsh tests/oscillator.test`
+on this machine, on the mended design, the swing fell to 0.0041 of its early value below the boundary
+and grew 1.40 times above it (runs build/runs/test_osc_boundary_below and test_osc_boundary_above).
 
 ## Checks of the report
 
