@@ -19,12 +19,12 @@ open finding has a row in signoff/pending.
      - With R2 returned to vss, the OTA supplies R2's 12.7 uA of DC, 28 to 59% of its tail, which unbalances the pair, costs gm and stopped oscillation at ff_cold and fs_cold_high.
      - serious
      - R2 returns to zref, a replica of the buffer input's DC level, and the sizing refuses an OTA DC output current over 5% of its tail at any corner.
-     - covered for the sizing by its per-corner check and report (doc/vdiba_osc.md, at most 0.39% of the tail, at ff_hot, from the zero-volt sources at the OTA's drains), and oscillator.test's osc-ota-against-r2 holds that figure to the current in R2. In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") the schematic starts 2.74 us after EN at ff_cold and 2.93 us at fs_cold_high, with 4.15% and 3.95% THD. The extracted netlist waits for the layout.
+     - covered for the sizing by its per-corner check and report (doc/vdiba_osc.md, at most 0.40% of the tail, at ff_hot, from the zero-volt sources at the OTA's drains), and oscillator.test's osc-ota-against-r2 holds that figure to the current in R2 (a listed miss, see tests/misses.txt). In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, at commit dbc49b5, doc/vdiba_osc.md, "Osc bench") the schematic starts 1.99 us after EN at ff_cold and 2.25 us at fs_cold_high, with 3.98% and 3.97% THD. The extracted netlist waits for the layout.
    * - DR2
      - With M6's gate at VDD the buffer current follows VDD/2 - VTH, so Ro ran from 1.5 to 4.5 kOhm across corners and no single R1 met both the startup and thd rows.
      - serious
      - M6's gate is driven from vg6, a replica one VGS above vmid carrying a current mirrored from cgm_bias.
-     - covered for the sizing by its margin report (doc/vdiba_osc.md): gm/gm* at the maximum tail 1.534 to 1.693 and Ro/(R1 + Ro) 0.049 to 0.059 over the ten locked corners. In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") the schematic meets the startup and thd rows at all ten corners with one R1 (4 segments): start-up 1.66 to 3.16 us, THD 3.28 to 4.20%. The extracted netlist waits for the layout.
+     - covered for the sizing by its margin report (doc/vdiba_osc.md): gm/gm* at the maximum tail 1.643 to 1.820 and Ro/(R1 + Ro) 0.045 to 0.054 over the ten locked corners. In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, at commit dbc49b5, doc/vdiba_osc.md, "Osc bench") the schematic meets the startup and thd rows at all ten corners with one R1 (3 wide composite units): start-up 1.44 to 2.25 us, THD 2.88 to 3.98%. The extracted netlist waits for the layout.
    * - DR3
      - A 100 mV supply step changed Ro by 16 to 19% and the frequency by 4.8 to 6.7% at tt, and by 13% at ss_cold.
      - serious
@@ -34,7 +34,7 @@ open finding has a row in signoff/pending.
      - At ss, -40 C and 1.62 V the buffer ran at 10 to 17 uA with M5 cutting off on one half cycle, and THD at OUT exceeded 50%.
      - serious
      - Buffer biased from cgm_bias, isolated p-wells for NMOS bodies off vss, and a headroom check of M5, M6 and the vg6 source at every corner with nfet_01v8_lvt as first fallback.
-     - covered for the sizing by its headroom check at all ten corners, at the low point of a 40 mV swing at a carried to z and out (doc/vdiba_osc.md, least 63 mV, the tail at ss_cold). The sizing moved M6 and its replica to nfet_01v8_lvt. The ss_cold run of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") gives 4.20% THD (4.14% HD2), the most of the ten corners, and starts 2.37 us after EN. The extracted netlist waits for the layout.
+     - covered for the sizing by its headroom check at all ten corners, at the low point of a 40 mV swing at a carried to z and out (doc/vdiba_osc.md, least 62 mV, the tail at ss_cold). The sizing moved M6 and its replica to nfet_01v8_lvt. The ss_cold run of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, at commit dbc49b5, doc/vdiba_osc.md, "Osc bench") gives 3.62% THD (3.60% HD2) and starts 1.58 us after EN. The extracted netlist waits for the layout.
    * - DR5
      - An ideal VDIBA at 0.97 R1* rang and died, and a start-up measure without an amplitude floor read 0.03 us and passed.
      - serious
@@ -44,7 +44,7 @@ open finding has a row in signoff/pending.
      - The running oscillator settles at gm*, not at the bias gm, so a design aimed at 9.6 MHz by equation (4) would run near 8.85 MHz.
      - serious
      - The equation core predicts the running frequency at gm* and the sizing aims at it.
-     - covered for the equation core by test_ideal_transient.py::test_running_frequency (the ideal tanh transient at the paper's values runs at 11.695 MHz, within 1% of the predicted 11.761 MHz) and equation.test's equation-running-paper. The sizing aims at the running frequency. With the regulator the osc bench's full form runs 0.29 to 1.84% under the prediction at nine corners and 2.95% under it at ss_cold_rc_high, and the sizing's own transients (2 ns steps, at tt and the two passive corners) run about 0.1% further under (doc/vdiba_osc.md, Frequency against the prediction). That corner stays a listed miss of oscillator.test (osc-running-against-transient) and in the sizing's pending row.
+     - covered for the equation core by test_ideal_transient.py::test_running_frequency (the ideal tanh transient at the paper's values runs at 11.695 MHz, within 1% of the predicted 11.761 MHz) and equation.test's equation-running-paper. The sizing aims at the running frequency. With the regulator the osc bench's full form runs 0.07 to 1.98% under the prediction at the ten corners, the most at ss_cold_rc_high (signoff run at commit dbc49b5), and the sizing's own transient there (2 ns steps) 2.05% under it (doc/vdiba_osc.md, Frequency against the prediction). That corner stays a listed miss of oscillator.test (osc-running-against-transient) and in the sizing's pending row.
    * - DR7
      - A step window that starts 3 us after the step reads a node with a few microseconds of time constant half settled.
      - moderate
@@ -54,7 +54,7 @@ open finding has a row in signoff/pending.
      - R1 in 0.69 um segments has a sigma of 3.85%, which puts the frequency sigma near 3.2%.
      - moderate
      - Resistor segments are 2.85 um wide.
-     - covered by the freq_sigma stretch row of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form): with R1 and R2 in 2.85 um segments, the frequency's sigma over its mean is 0.74% over 30 fixed-seed mismatch samples at tt on the schematic, with the kit's mismatch on every device.
+     - covered by the freq_sigma stretch row of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, at commit dbc49b5): with R1 and R2 in wide composite units (a 5.73 um res_xhigh_po part and a 1.41 um res_high_po part), the frequency's sigma over its mean is 0.40% over 30 fixed-seed mismatch samples at tt on the schematic, with the kit's mismatch on every device.
    * - DR9
      - The low-resistor, low-capacitor crossing at 125 C gives about 16.2 MHz, which the plan did not expect to miss.
      - moderate
@@ -114,27 +114,27 @@ regulator, which is now built as its own subcircuit (doc/vdiba_osc.md, "Amplitud
      - With the vg6 stack fed from a copy of M4, the PMOS source had -19 to -41 mV above saturation at ss with nfet_01v8, and ss_hot was the worst corner.
      - moderate
      - The vg6 stack has its own lower-density PMOS diode and mirror, and the headroom check runs at all eight corners.
-     - covered by the sizing's headroom check and report (doc/vdiba_osc.md). With nfet_01v8 the vg6 source fell short at ss in the first pass, so M6 and its replica moved to nfet_01v8_lvt, and the source then keeps 103 mV at ss_cold and 71 mV at ss_hot. The lvt tables show a threshold about 0.07 to 0.13 V under nfet_01v8's, not the plan's 0.25 V.
+     - covered by the sizing's headroom check and report (doc/vdiba_osc.md). With nfet_01v8 the vg6 source fell short at ss in the first pass, so M6 and its replica moved to nfet_01v8_lvt, and the source then keeps 101 mV at ss_cold and 80 mV at ss_hot. The lvt tables show a threshold about 0.07 to 0.13 V under nfet_01v8's, not the plan's 0.25 V.
    * - DR12
      - A hand-sized pair's gm/gm* spread from 0.94 to 1.07 over the corners, from M1 near moderate inversion and a tail at a lower drain voltage than the device it copies.
      - moderate
      - M1 and the pair nearer weak inversion, the tail at its copy's drain voltage, and a maximum-tail gm/gm* between 1.3 and 2 at every corner.
-     - covered by the sizing's per-corner report: gm/gm* at the maximum tail 1.534 to 1.693 over the ten locked corners. The tail copies XMTI through the loop XMTC, so both sit at one drain voltage. The pair runs at M1's current density (gm/ID 21.1 at tt), because a lower density would also need a wider M1 in cgm_bias.
+     - covered by the sizing's per-corner report: gm/gm* at the maximum tail 1.643 to 1.820 over the ten locked corners. The tail copies XMTI through the loop XMTC, so both sit at one drain voltage. The pair runs at M1's current density (gm/ID 21.2 at tt), because a lower density would also need a wider M1 in cgm_bias.
    * - DR13
      - A detector referred to vmid reads the OTA's offset as amplitude.
      - serious
      - The detector senses a against its own mean, after amplification.
-     - covered. The swing at a reaches the preamplifier through a coupling capacitor (XCC) whose gate side returns to vmid through XRG, so the OTA's offset never reaches it, and the preamplifier's gain of about 3.7 a side comes before the share detector. The regulated amplitude lies 6 to 7% above the law runs at tt and the two passive corners and within 20% of a hand calculation at tt (tests/regulator_report.test, regrep-amplitude-law and regrep-amplitude-hand: hand formula 23.9 mV, transient 28.0 mV). Under mismatch the amplitude at a spreads from 21.7 to 34.0 mV at tt, 20.3 to 32.4 mV at ff_cold and 19.2 to 31.3 mV at fs_cold_high over 20 fixed seeds each, against 27.8, 26.4 and 25.3 mV without mismatch, and every sample starts (studies/regulator_mismatch.tcl at commit a5d847b, with 0.5 ns steps, studies/regulator_mismatch.md). The detector's offset still moves the amplitude by about a fifth either way, and 6 of the 60 samples go over 5% THD (vdiba_osc:spec:thd_mismatch in signoff/pending).
+     - covered. The swing at a reaches the preamplifier through a coupling capacitor (XCC) whose gate side returns to vmid through XRG, so the OTA's offset never reaches it, and the preamplifier's gain of about 3.7 a side comes before the share detector. On the mended design the regulated amplitude lies 6 to 10% above the law runs at tt and the two passive corners (tests/regulator_report.test, regrep-amplitude-law), but 25% above the hand calculation at tt (regrep-amplitude-hand: hand formula 24.4 mV, transient 30.6 mV), against the test's 20%, a listed miss: the hand gain leaves out the capacitance to the substrate of the narrow composite load units. On the design before the composite resistors, under mismatch the amplitude at a spreads from 21.7 to 34.0 mV at tt, 20.3 to 32.4 mV at ff_cold and 19.2 to 31.3 mV at fs_cold_high over 20 fixed seeds each, against 27.8, 26.4 and 25.3 mV without mismatch, and every sample starts (studies/regulator_mismatch.tcl at commit a5d847b, with 0.5 ns steps, studies/regulator_mismatch.md). The detector's offset still moves the amplitude by about a fifth either way, and 6 of the 60 samples go over 5% THD (vdiba_osc:spec:thd_mismatch in signoff/pending).
    * - DR14
      - A slow peak hold and integrator windup stop the oscillation after start-up.
      - serious
      - The detector decays as fast as it attacks, and the integrator is held at the maximum tail until the detector first reaches the reference.
-     - covered by the sizing's transients from enable at tt and the two passive corners (make size, doc/vdiba_osc.md), which start 1.67 to 3.16 us after EN and settle without sustained ringing. The hold capacitor discharges at 12.2 V/us at tt, against the 0.2 V/us asked. VC is tied to its preset until a delayed release, and below the reference the integrator pulls VC down toward the maximum tail, so the overshoot at release cannot wind it past the running level. All 60 mismatch samples at tt, ff_cold and fs_cold_high start within 3.59 us of EN and their tails settle (studies/regulator_mismatch.md). In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") the schematic starts 1.66 to 3.16 us after EN at the ten corners and 2.40 to 2.74 us after EN in the 20 mismatch samples of startup_mismatch at tt. The extracted netlist waits for the layout.
+     - covered by the sizing's transients from enable at tt and the two passive corners (make size, doc/vdiba_osc.md), which start 1.44 to 2.12 us after EN and settle without sustained ringing. The hold capacitor discharges at 12.0 V/us at tt, against the 0.2 V/us asked. VC is tied to its preset until a delayed release, and below the reference the integrator pulls VC down toward the maximum tail, so the overshoot at release cannot wind it past the running level. On the design before the composite resistors, all 60 mismatch samples at tt, ff_cold and fs_cold_high started within 3.59 us of EN and their tails settled (studies/regulator_mismatch.md). In the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, at commit dbc49b5, doc/vdiba_osc.md, "Osc bench") the schematic starts 1.44 to 2.25 us after EN at the ten corners and 1.52 to 2.89 us after EN in the 20 mismatch samples of startup_mismatch at tt. The extracted netlist waits for the layout.
    * - DR15
      - A tail split into a fixed and a regulated part lets the half-width fault escape.
      - serious
      - All of the tail flows through one device whose mirror input current the regulator sets.
-     - covered. All of the tail flows through XMT, and the regulator draws part of XPT's current out of the one mirror input NT, at most what the NBIAS copy XMSL allows. The maximum-tail gm/gm* is 1.53 to 1.69 at the ten corners, under 2. tests/oscillator.test's osc-half-tail shows the regulated netlist with XMT at half width does not start within 5 us at tt. studies/regulator_faults.tcl applies the same patch, and R1 at 2 segments under the maximum-tail boundary, to copies of the sizing, and neither starts at any of the ten corners within 12.6 us of EN (studies/regulator_faults.md). The same two patches are the osc bench's [[fault]] entries, and in `signoff run signoff/vdiba_osc.toml` each fails the startup row at all ten corners.
+     - covered. All of the tail flows through XMT, and the regulator draws part of XPT's current out of the one mirror input NT, at most what the NBIAS copy XMSL allows. The maximum-tail gm/gm* is 1.64 to 1.82 at the ten corners, under 2. tests/oscillator.test's osc-half-tail shows the regulated netlist with XMT at half width does not start within 5 us at tt. studies/regulator_faults.tcl applied the same patch, and R1 under the maximum-tail boundary, to copies of the sizing before the composite resistors, and neither started at any of the ten corners within 12.6 us of EN (studies/regulator_faults.md). The same two patches, R1 now at one wide unit, are the osc bench's [[fault]] entries, and signoff's faults check passes both on the mended design in the whole runs of both forms (commits dbc49b5 and 6f57732).
 
 Third round: findings from the first results
 --------------------------------------------
@@ -155,17 +155,17 @@ the regulator, which is now built. DR18 changed the specification's corner list.
      - With an ideal regulator on the landed sizing at tt, the rise of a from 0 to 0.76 V after EN read as a swing of several hundred millivolts, wound the integrator to its floor within about 2 us and kept the core silent until about 18 us after EN.
      - serious
      - The regulator stays held at the maximum tail until the bias cell and vmid have settled (a delayed enable), and only then may the detector's first crossing of the reference release it.
-     - covered by the sizing's transients from enable with every node at rest at tt and the two passive corners: the release comes 0.78 to 1.39 us after EN, after the 0.67 us that vmid needs (five of its time constants), and every corner starts (doc/vdiba_osc.md). The startup row of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench") is met on the schematic at every corner and sample, at 3.16 us at the latest.
+     - covered by the sizing's transients from enable with every node at rest at tt and the two passive corners: the release comes 0.82 to 1.36 us after EN, after the 0.68 us that vmid needs (five of its time constants), and every corner starts (doc/vdiba_osc.md). The startup row of the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, at commit dbc49b5, doc/vdiba_osc.md, "Osc bench") is met on the schematic at every corner and sample, at 2.89 us at the latest.
    * - DR17
      - The same trial held a at 40 mV and gave 5.1% THD at tt (HD2 4.8%) and 7.0% at ss_cold.
      - serious
      - The reference amplitude comes from a simulated THD sweep against amplitude at the worst corner, with a third of the row as margin, or the buffer's second harmonic is reduced first.
-     - open. A sweep of the share mirror's fingers at ss_cold and ff_hot_rc_low (tclsh studies/regulator_thd_sweep.tcl, doc/vdiba_osc.md) shows THD growing with the amplitude, nearly all of it second harmonic, and no setting that starts keeps the 3.33% that leaves a third of the row at ss_cold (3.36% at 14.6 mV with 5 to 3). The sized reference, 2 to 1 with 26.1 mV at a at tt, gives 3.28 to 4.20% THD at the ten corners in the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench"), which meets the thd row on the schematic but keeps the margin only at ss_hot and sf_hot_low. thd_mismatch is met there too, with 4.75% in its worst sample at tt, but studies/regulator_mismatch.md found 6 of 60 samples over 5% at ff_cold and fs_cold_high. A smaller reference loses the share margin that keeps every mismatch sample starting. The buffer's second harmonic is the remaining lever.
+     - open. A sweep of the share mirror's fingers at ss_cold and ff_hot_rc_low (tclsh studies/regulator_thd_sweep.tcl, doc/vdiba_osc.md) shows THD growing with the amplitude, nearly all of it second harmonic, and no setting that starts keeps the 3.33% that leaves a third of the row at ss_cold (3.36% at 14.6 mV with 5 to 3). The sweep ran on the design before the composite resistors. On the mended design the sized reference, 2 to 1 with 28.3 mV at a at tt, gives 2.88 to 3.98% THD at the ten corners in the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, at commit dbc49b5, doc/vdiba_osc.md, "Osc bench"), which meets the thd row on the schematic but keeps the margin only at tt, ss_hot, ff_hot_low and sf_hot_low. thd_mismatch is met there too, with 4.73% in its worst sample at tt. On the design before, studies/regulator_mismatch.md found 6 of 60 samples over 5% at ff_cold and fs_cold_high. A smaller reference loses the share margin that keeps every mismatch sample starting. The buffer's second harmonic is the remaining lever.
    * - DR18
      - Every signed-off corner ran res_xhigh_po and cap_mim_m3_1 at their typical values, although the kit's passive corners alone move the frequency from about 0.81 to 1.28 times.
      - serious
      - The corner list gains ss_cold_rc_high (resistors and capacitors high) and ff_hot_rc_low (both low).
-     - covered. Our own corner headers set the passives from the kit's parameter files (tests/corners.test: one segment reads 2395 Ohm at ss_cold_rc_high against a hand value of 2395 Ohm, one MIM unit 180.0 fF at ff_hot_rc_low against 180.0 fF). The sizing runs at all ten corners and predicts 7.674 and 12.254 MHz there (doc/vdiba_osc.md). The whole sign-off run met every bias row at all ten corners on the extracted layout, with 51.6 uA against the 52 uA supply-current row at ff_hot_rc_low (doc/cgm_bias.md). The plain core at its maximum tail draws 595.9 uA running there in the sizing's transient. The osc bench meets its rows on the schematic at both corners, 7.456 MHz and 3.16 us at ss_cold_rc_high and 12.097 MHz and 466.2 uA at ff_hot_rc_low (the osc bench in `signoff run signoff/vdiba_osc.toml` (full form, doc/vdiba_osc.md, "Osc bench")).
+     - covered. Our own corner headers set the passives from the kit's parameter files (tests/corners.test: one res_xhigh_po segment reads 2395 Ohm at ss_cold_rc_high against a hand value of 2395 Ohm, one MIM unit 180.0 fF at ff_hot_rc_low against 180.0 fF). The sizing runs at all ten corners and predicts 7.805 and 11.361 MHz there (doc/vdiba_osc.md). The whole sign-off run met every bias row at all ten corners on the extracted layout, with 48.4 uA against the 52 uA supply-current row at ff_hot_rc_low (doc/cgm_bias.md). The osc bench meets its rows on the schematic at both corners, 7.651 MHz and 2.12 us at ss_cold_rc_high and 11.353 MHz and 435.7 uA at ff_hot_rc_low (the osc bench in `signoff run signoff/vdiba_osc.toml`, full form, at commit dbc49b5, doc/vdiba_osc.md, "Osc bench").
 
 Fourth round: the kit's settings and the resistors' temperature coefficient
 ---------------------------------------------------------------------------

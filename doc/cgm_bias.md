@@ -185,22 +185,24 @@ minus VMID at 1.62 V from the DC sweep. t_bias is given after the EN step and af
 
 | Corner | ibias (uA) | spread (%) | IDD on (uA) | IDD off (nA) | t_vmid (ns) | VMID (V) | dVMID (mV) | t_bias EN, ramp (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 39.7 | 4.11 | 33.0 | 0.161 | 43.2 | 0.767 | 9.6 | 0.085, 0.000 |
-| ss_cold | 31.9 | 5.29 | 25.6 | 0.123 | 70.3 | 0.785 | 9.9 | 0.131, 0.000 |
-| ss_hot | 52.0 | 3.31 | 40.3 | 4.17 | 69.5 | 0.784 | 10.0 | 0.118, 0.000 |
-| ff_cold | 32.4 | 4.99 | 30.3 | 0.155 | 26.1 | 0.763 | 9.8 | 0.047, 0.000 |
-| ff_hot | 52.2 | 3.20 | 44.3 | 7.13 | 32.5 | 0.760 | 9.9 | 0.084, 0.000 |
-| ff_hot_low | 50.5 | 3.30 | 40.8 | 6.83 | 53.5 | 0.750 | 9.9 | 0.102, 0.000 |
-| sf_hot_low | 50.0 | 3.34 | 40.3 | 8.47 | 62.8 | 0.738 | 10.0 | 0.113, 0.000 |
-| fs_cold_high | 34.3 | 4.91 | 30.3 | 0.156 | 28.8 | 0.808 | 9.7 | 0.050, 0.000 |
-| ss_cold_rc_high | 27.5 | 5.29 | 22.3 | 0.123 | 71.3 | 0.778 | 9.8 | 0.132, 0.000 |
-| ff_hot_rc_low | 61.7 | 3.21 | 51.6 | 7.13 | 32.1 | 0.771 | 10.0 | 0.080, 0.000 |
+| tt | 39.2 | 4.11 | 32.6 | 0.162 | 43.3 | 0.766 | 9.6 | 0.084, 0.000 |
+| ss_cold | 32.4 | 5.29 | 26.0 | 0.123 | 70.5 | 0.786 | 9.9 | 0.130, 0.000 |
+| ss_hot | 49.3 | 3.31 | 38.3 | 4.17 | 69.6 | 0.780 | 10.0 | 0.120, 0.000 |
+| ff_cold | 32.6 | 4.99 | 30.4 | 0.155 | 26.2 | 0.763 | 9.8 | 0.047, 0.000 |
+| ff_hot | 48.9 | 3.19 | 41.8 | 7.13 | 32.5 | 0.755 | 9.9 | 0.086, 0.000 |
+| ff_hot_low | 47.3 | 3.30 | 38.4 | 6.83 | 53.6 | 0.746 | 9.9 | 0.104, 0.000 |
+| sf_hot_low | 47.2 | 3.34 | 38.1 | 8.47 | 62.9 | 0.734 | 10.0 | 0.115, 0.000 |
+| fs_cold_high | 34.6 | 4.91 | 30.6 | 0.156 | 28.9 | 0.808 | 9.7 | 0.050, 0.000 |
+| ss_cold_rc_high | 28.2 | 5.29 | 22.8 | 0.123 | 71.5 | 0.779 | 9.8 | 0.131, 0.000 |
+| ff_hot_rc_low | 57.5 | 3.20 | 48.4 | 7.13 | 32.1 | 0.767 | 10.0 | 0.082, 0.000 |
 <!-- end of generated corner figures -->
 
-The last two corners set the passives as well (design review DR18), res_xhigh_po and cap_mim_m3_1 both
-high at `ss_cold_rc_high` and both low at `ff_hot_rc_low`. Every branch current grows as Rb falls, so
-`ff_hot_rc_low` is where the cell draws most, 51.6 uA against the 52 uA of its own supply-current row.
-That leaves only 0.4 uA, and a layout change that adds current there must be checked against it.
+The last two corners set the passives as well (design review DR18), both resistor kinds and
+cap_mim_m3_1 high at `ss_cold_rc_high` and low at `ff_hot_rc_low`. Every branch current grows as Rb
+falls, so `ff_hot_rc_low` is where the cell draws most, 48.4 uA against the 52 uA of its own
+supply-current row. With plain res_xhigh_po segments it drew 51.6 uA there. The composite Rb rises
+at 125 C with its res_high_po part's coefficient, which ngspice keeps, where the plain body held its
+25 C value.
 
 IDD off is a leakage of about 0.12 to 0.16 nA at the cold corners, so the sign-off asks whether
 `idd_off_ua` is printed in uA. It is: the bench averages i(vdd), which ngspice gives in amperes, and
