@@ -7,7 +7,28 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 all: layout gmid size doc
 
-layout: build/layout/cgm_bias.gds
+layout: build/layout/cgm_bias.gds cells
+
+# Leaf cells: every combination of the unit library, drawn into build/layout/cells. Their
+# schematics and sign-off entries are generated beside the committed ones, which signoff's
+# rebuilt check holds to these.
+CELL_SOURCES := layout/cells/plan.tcl layout/cells/draw.tcl layout/cells/build.tcl \
+	design/units.tcl design/passive_units.tcl design/vdiba_osc.size
+
+.PHONY: cells
+cells: build/layout/cells/cells.txt build/netlist/cells/leaf_cells.spice
+
+build/layout/cells/cells.txt: $(CELL_SOURCES)
+	rm -rf build/layout/cells
+	mkdir -p build/layout/cells
+	cd build/layout/cells && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/cells/build.tcl \
+		< /dev/null > magic.log 2>&1 || { tail -n 40 magic.log; exit 1; }
+	@grep -h "fallback" build/layout/cells/magic.log || true
+	test -s build/layout/cells/cells.txt
+
+build/netlist/cells/leaf_cells.spice: netlist/cells/generate.tcl $(CELL_SOURCES) lib/apasizer/netlist.tcl
+	tclsh netlist/cells/generate.tcl --spice build/netlist/cells/leaf_cells.spice \
+		--toml build/netlist/cells/leaf_cells.toml
 
 build/layout/cgm_bias.gds: layout/cgm_bias.tcl
 	mkdir -p build/layout
