@@ -13,7 +13,7 @@ catch {cellname delete (UNNAMED)}
 
 lassign [::leaf::catalogue $root] cells source
 if {$source eq "fallback"} {
-    puts "leaf cells: the sizing file has no composite section, so the fallback res_high_po units are drawn"
+    puts "leaf cells: the sizing file has no composite section, so the fallback composite units are drawn"
 }
 set drawn {}
 set wanted [expr {[info exists env(LEAF_CELLS)] ? $env(LEAF_CELLS) : ""}]

@@ -253,7 +253,8 @@ proc ::leaf::model_width {model} {
 }
 
 # The composite resistor's units from the sizing file, or the fallback ones when the file has no
-# composite section yet; the second value says which
+# composite section yet (wide xhigh, wide high, narrow xhigh, narrow high); the second value says
+# which
 proc ::leaf::composite_units {sizing} {
     if {[dict exists $sizing composite]} {
         set composite [dict get $sizing composite]
@@ -266,7 +267,8 @@ proc ::leaf::composite_units {sizing} {
         }
         return [list $units sizing]
     }
-    return [list {{res_high_po_1p41 6.9} {res_high_po_0p35 8.4}} fallback]
+    return [list {{res_xhigh_po_5p73 1.5} {res_high_po_1p41 6.9} {res_xhigh_po_1p41 1.6}
+        {res_high_po_0p35 8.4}} fallback]
 }
 
 # Every cell the families can draw, with what it is and whether the sizing uses it. Roles whose

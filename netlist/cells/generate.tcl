@@ -132,7 +132,7 @@ foreach {flag value} $argv {
 
 lassign [::leaf::catalogue $root [body_on_source]] cells source
 if {$source eq "fallback"} {
-    puts "leaf cells: the sizing file has no composite section, so the fallback res_high_po units are used"
+    puts "leaf cells: the sizing file has no composite section, so the fallback composite units are used"
 }
 write_text [dict get $options --spice] [spice_text $cells]
 write_text [dict get $options --toml] [toml_text $cells]
