@@ -146,32 +146,33 @@ proc draw_dummy_pair {name type geometry} {
     finish_cell $name dummy_pair $geometry
 }
 
-# closed band of a layer, inset from the cell's edge, of the given thickness
-proc band {layer width height inset thickness} {
-    set outer_x [expr {$width - $inset}]
-    set outer_y [expr {$height - $inset}]
-    set inner [expr {$inset + $thickness}]
-    rect $layer $inset $inset $outer_x $inner
-    rect $layer $inset [expr {$height - $inner}] $outer_x $outer_y
-    rect $layer $inset $inset $inner $outer_y
-    rect $layer [expr {$width - $inner}] $inset $outer_x $outer_y
+# closed band of a layer across the cell's edge, from outside to inside it
+proc edge_band {layer width height outside inside} {
+    set low [expr {-$outside}]
+    set x_high [expr {$width + $outside}]
+    set y_high [expr {$height + $outside}]
+    rect $layer $low $low $x_high $inside
+    rect $layer $low [expr {$height - $inside}] $x_high $y_high
+    rect $layer $low $low $inside $y_high
+    rect $layer [expr {$width - $inside}] $low $x_high $y_high
 }
 
+# Every layer of the ring straddles the abutment box, so that the rings of abutted units coincide
+# or overlap and never stand a little apart.
 proc draw_isolated {name type geometry} {
     new_cell $name
     dict with geometry {}
     set ring $::leaf::ring_width
-    rect nwell 0 0 $width $height
+    rect nwell -$halo -$halo [expr {$width + $halo}] [expr {$height + $halo}]
     rect pwell $ring $ring [expr {$width - $ring}] [expr {$height - $ring}]
-    set inset $::leaf::dnwell_inset
-    rect dnwell $inset $inset [expr {$width - $inset}] [expr {$height - $inset}]
+    rect dnwell 0 0 $width $height
 
-    # ring tap on VDD, centred on track 1
-    band nsubdiff $width $height 0.47 0.44
-    band li $width $height 0.49 0.4
-    band nsubdiffcont $width $height 0.605 0.17
-    band metal1 $width $height 0.53 0.32
-    band viali $width $height 0.605 0.17
+    # ring tap on VDD, its metal reaching track 0
+    edge_band nsubdiff $width $height 0.22 0.22
+    edge_band li $width $height 0.2 0.2
+    edge_band nsubdiffcont $width $height 0.085 0.085
+    edge_band viali $width $height 0.085 0.085
+    edge_band metal1 $width $height 0.16 0.39
 
     draw_mos $type $core $shift $shift 1
     finish_cell $name isolated $geometry

@@ -12,10 +12,9 @@ namespace eval ::leaf {
     variable tap_bottom 0.49
     variable tap_height 0.4
 
-    # isolated units: ring of n-well around the p-well, deep n-well under both
-    variable ring_pitches 4
-    variable dnwell_inset 0.4
-    variable ring_width 1.44
+    # isolated units: core offset from the abutment box, and the n-well ring's width inside it
+    variable ring_pitches 3
+    variable ring_width 1.04
 
     # resistor segments
     variable head_length 2.16
@@ -142,8 +141,10 @@ proc ::leaf::mos_geometry {kind l w} {
     return $geometry
 }
 
-# The isolated unit: the pair unit moved in by ring_pitches, its body tap on S, and a ring of
-# n-well on VDD around a p-well over deep n-well
+# The isolated unit: the pair unit with its body tap on S, in a p-well over deep n-well, inside a
+# ring of n-well on VDD. The abutment box is the deep n-well's outline, and the n-well reaches
+# one pitch beyond it. Two units abut on that box with their rings on top of each other, so that
+# their deep n-wells merge instead of standing 0.9 um apart against the 6.3 um spacing rule.
 proc ::leaf::isolated_geometry {l w} {
     variable pitch
     variable ring_pitches
@@ -159,8 +160,9 @@ proc ::leaf::isolated_geometry {l w} {
     }
     set width [snap [expr {[dict get $core width] + 2 * $shift}]]
     set height [snap [expr {[dict get $core height] + 2 * $shift}]]
-    dict set ports VDD [list [snap [expr {$width / 2.0}]] 1]
-    return [dict create kind isolated core $core shift $shift width $width height $height ports $ports]
+    dict set ports VDD [list [snap [expr {$width / 2.0}]] 0]
+    return [dict create kind isolated core $core shift $shift width $width height $height \
+        halo $pitch ports $ports]
 }
 
 # Resistor segment: body of width w and the model's length l between two contact heads. Magic
@@ -340,8 +342,9 @@ proc ::leaf::catalogue {root {body_on_source {}}} {
     lappend cells [dict create name guard_tile_p family guard params [dict create kind p] signed 1]
     lappend cells [dict create name guard_tile_n family guard params [dict create kind n] signed 1]
 
-    # abutment tiles: the input pair and the PMOS load, each with dummies at both ends
-    foreach role {pair load} {
+    # abutment tiles: the tail's NMOS unit and the load's PMOS unit, each with dummies at both ends,
+    # and two isolated units of the input pair
+    foreach role {tail load} {
         set device [dict get $sizing devices $role]
         set model [dict get $device model]
         set params [dict create model $model l [dict get $device l] w [dict get $device wf] \
@@ -349,6 +352,14 @@ proc ::leaf::catalogue {root {body_on_source {}}} {
             dummy [mos_name dummy_pair $model [dict get $device l] [dict get $device wf]]]
         lappend cells [dict create name tile_pair_[dict get $::leaf::mos_types $model] \
             family tile_pair params $params signed 1]
+    }
+    set device [dict get $sizing devices pair]
+    set model [dict get $device model]
+    if {[string match nfet* $model]} {
+        set params [dict create model $model l [dict get $device l] w [dict get $device wf] \
+            unit [mos_name unit_pair_iso $model [dict get $device l] [dict get $device wf]]]
+        lappend cells [dict create name tile_pair_iso_[dict get $::leaf::mos_types $model] \
+            family tile_isolated params $params signed 1]
     }
     lappend cells [dict create name tile_mim family tile_mim params [dict create side $side] signed 1]
     foreach kind {p n} {
@@ -371,6 +382,7 @@ proc ::leaf::geometry {cell} {
         dummy_mim { return [mim_geometry dummy [dict get $params side]] }
         guard { return [guard_geometry [dict get $params kind]] }
         tile_pair { return [tile_pair_geometry $params] }
+        tile_isolated { return [tile_isolated_geometry $params] }
         tile_mim { return [tile_mim_geometry $params] }
         tile_guard { return [tile_guard_geometry $params] }
     }
@@ -401,6 +413,26 @@ proc ::leaf::tile_pair_geometry {params} {
     }
     return [dict create kind tile width [snap [expr {2 * ($dummy_width + $unit_width)}]] \
         height [dict get $unit height] places $places ports $ports]
+}
+
+# Isolated tile: the unit, then the unit mirrored left to right, sharing the ring between them
+proc ::leaf::tile_isolated_geometry {params} {
+    set unit [isolated_geometry [dict get $params l] [dict get $params w]]
+    set width [dict get $unit width]
+    set places [list [list [dict get $params unit] 0 0 0] [list [dict get $params unit] $width 0 1]]
+    set ports [dict create VDD [dict get $unit ports VDD]]
+    foreach number {1 2} origin [list 0 $width] mirrored {0 1} {
+        dict for {name place} [dict get $unit ports] {
+            lassign $place x k
+            if {$name eq "VDD"} {
+                continue
+            }
+            set x [expr {$mirrored ? $origin + $width - $x : $origin + $x}]
+            dict set ports $name$number [list [snap $x] $k]
+        }
+    }
+    return [dict create kind tile width [snap [expr {2 * $width}]] height [dict get $unit height] \
+        places $places ports $ports]
 }
 
 proc ::leaf::tile_mim_geometry {params} {

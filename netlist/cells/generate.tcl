@@ -69,6 +69,12 @@ proc subcircuit {cell} {
                     [mos_line XB$number DB$number GB$number S$number B $params]
             }
         }
+        tile_isolated {
+            foreach number {1 2} {
+                lappend lines [mos_line XA$number DA$number GA$number S$number S$number $params] \
+                    [mos_line XB$number DB$number GB$number S$number S$number $params]
+            }
+        }
         tile_mim {
             set side [number [dict get $params side]]
             foreach number {1 2 3 4} {
