@@ -26,7 +26,8 @@ build/layout/cells/cells.txt: $(CELL_SOURCES)
 	@grep -h "fallback" build/layout/cells/magic.log || true
 	test -s build/layout/cells/cells.txt
 
-build/netlist/cells/leaf_cells.spice: netlist/cells/generate.tcl $(CELL_SOURCES) lib/apasizer/netlist.tcl
+build/netlist/cells/leaf_cells.spice: netlist/cells/generate.tcl $(CELL_SOURCES) lib/apasizer/netlist.tcl \
+		lib/apasizer/leaf.tcl
 	tclsh netlist/cells/generate.tcl --spice build/netlist/cells/leaf_cells.spice \
 		--toml build/netlist/cells/leaf_cells.toml
 
@@ -67,7 +68,7 @@ install-size: size
 	cp build/size/vdiba_osc.size design/vdiba_osc.size
 	cp build/netlist/vdiba_osc.spice netlist/vdiba_osc.spice
 
-test: gmid size
+test: gmid size cells
 	tclsh tests/run.tcl
 
 # The crossing study runs outside CI. JOBS caps the parallel runs, every core when left empty.

@@ -1,8 +1,8 @@
-"""Gate area and first-metal pieces of leaf cells, read from their GDS with KLayout.
+"""Gate area and the pieces of first metal, tap and n-well of leaf cells, from their GDS (KLayout).
 
     $PYTHON_EXE layout/cells/geometry.py CELL.gds ...
 
-prints one line a cell: NAME gate_area_um2=A metal1_pieces=N tap_pieces=N
+prints one line a cell: NAME gate_area_um2=A metal1_pieces=N tap_pieces=N nwell_pieces=N
 """
 import sys
 
@@ -12,6 +12,7 @@ DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 METAL1 = (68, 20)
+NWELL = (64, 20)
 
 
 def region(layout, top, layer):
@@ -30,16 +31,17 @@ def measure(path):
     top = tops[0]
     scale = layout.dbu * layout.dbu
     gate = region(layout, top, POLY) & region(layout, top, DIFF)
-    return (top.name, gate.area() * scale, region(layout, top, METAL1).count(),
-            region(layout, top, TAP).count())
+    pieces = [region(layout, top, layer).count() for layer in (METAL1, TAP, NWELL)]
+    return top.name, gate.area() * scale, pieces
 
 
 def main(paths):
     if not paths:
         raise SystemExit("usage: geometry.py CELL.gds ...")
     for path in paths:
-        name, area, metal, tap = measure(path)
-        print(f"{name} gate_area_um2={area:.6f} metal1_pieces={metal} tap_pieces={tap}")
+        name, area, (metal, tap, nwell) = measure(path)
+        print(f"{name} gate_area_um2={area:.6f} metal1_pieces={metal} tap_pieces={tap} "
+              f"nwell_pieces={nwell}")
 
 
 if __name__ == "__main__":

@@ -8,19 +8,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root lib]
 package require apasizer
 source [file join $root layout cells plan.tcl]
-
-# roles whose body is their source, off VSS, from the netlist generator's tables
-proc body_on_source {} {
-    set roles {}
-    foreach {instance role nodes} [concat $::apasizer::netlist::transistors \
-            $::apasizer::netlist::regulator_transistors] {
-        lassign $nodes drain gate source body
-        if {$body eq $source && $body ni {VSS VDD}} {
-            lappend roles $role
-        }
-    }
-    return [lsort -unique $roles]
-}
+source [file join $root lib apasizer leaf.tcl]
 
 proc number {value} {
     return [string trimright [string trimright [format %.4f $value] 0] .]
@@ -136,7 +124,7 @@ foreach {flag value} $argv {
     dict set options $flag $value
 }
 
-lassign [::leaf::catalogue $root [body_on_source]] cells source
+lassign [::leaf::catalogue $root [apasizer::leaf::body_on_source]] cells source
 if {$source eq "fallback"} {
     puts "leaf cells: the sizing file has no composite section, so the fallback composite units are used"
 }
