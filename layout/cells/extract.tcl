@@ -1,6 +1,4 @@
-# Extracts leaf cells, flattened, into the current folder as NAME.ext and NAME.spice, with every
-# coupling capacitance (cthresh 0). LEAF_CELLS names the cells, LEAF_SOURCE the folder of their
-# .mag files, and LEAF_LIBRARY, when set, a folder searched for their subcells.
+# Extracts the cells LEAF_CELLS from LEAF_SOURCE, flattened, into NAME.ext and NAME.spice here
 
 drc off
 units microns
@@ -8,9 +6,6 @@ catch {cellname delete (UNNAMED)}
 
 set source [file normalize $env(LEAF_SOURCE)]
 addpath $source
-if {[info exists env(LEAF_LIBRARY)]} {
-    addpath [file normalize $env(LEAF_LIBRARY)]
-}
 
 foreach name $env(LEAF_CELLS) {
     # Magic loads a missing cell as an empty one, so a missing file is caught here
@@ -25,6 +20,7 @@ foreach name $env(LEAF_CELLS) {
     extract path .
     extract all
     file rename -force ${name}_flat.ext $name.ext
+    # every coupling capacitance, however small
     ext2spice cthresh 0
     ext2spice format ngspice
     ext2spice $name.ext -o $name.spice

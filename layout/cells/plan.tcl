@@ -1,5 +1,4 @@
-# Leaf cell plan: pitch, tracks, geometry and the catalogue of cells, shared by the drawing
-# scripts, the schematic generator and the tests. Plain Tcl, so Magic and tclsh both read it.
+# Leaf cell plan: pitch, tracks, geometry and catalogue, read by Magic and tclsh alike
 
 namespace eval ::leaf {
     # placement grid and metal2 track pitch, in um

@@ -1,6 +1,4 @@
-# Leaf cells read back from their .mag files, the guard tiles' ring check, and the figures the tiler
-# relies on (MIM capacitance, segment resistance, gate area) against hand values from the kit.
-# Needs the apasizer package and layout/cells/plan.tcl.
+# Leaf cells: .mag read-back, the guard tiles' ring check and the figures against hand values
 
 namespace eval ::apasizer::leaf {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -350,12 +348,9 @@ proc ::apasizer::leaf::hand_capacitance {library side} {
 # extraction and simulation
 
 # Extracts cells with Magic into a folder; returns cell -> extracted SPICE path
-proc ::apasizer::leaf::extract {names folder {source ""} {library ""}} {
+proc ::apasizer::leaf::extract {names folder} {
     variable root
     variable cells
-    if {$source eq ""} {
-        set source $cells
-    }
     file delete -force $folder
     file mkdir $folder
     set rc [file join $::env(PDK_ROOT) [::apasizer::ngspice::default_kit] libs.tech magic \
@@ -365,12 +360,7 @@ proc ::apasizer::leaf::extract {names folder {source ""} {library ""}} {
     }
     set script [file join $root layout cells extract.tcl]
     set ::env(LEAF_CELLS) $names
-    set ::env(LEAF_SOURCE) $source
-    if {$library ne ""} {
-        set ::env(LEAF_LIBRARY) $library
-    } else {
-        unset -nocomplain ::env(LEAF_LIBRARY)
-    }
+    set ::env(LEAF_SOURCE) $cells
     set status [catch {
         exec -ignorestderr sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" < /dev/null} \
             extract $folder $rc $script > [file join $folder magic.log] 2>@1
@@ -445,7 +435,6 @@ proc ::apasizer::leaf::compare {kind measured hand} {
 
 # Every figure of the signed-off cells: rows of {cell kind measured hand error within}
 proc ::apasizer::leaf::figures {folder {jobs 2}} {
-    variable root
     variable cells
     set library [::apasizer::ngspice::kit_library]
 
