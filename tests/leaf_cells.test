@@ -140,7 +140,7 @@ options.select_cell(top.cell_index())
 layout.write(target, options)
 }
     set out [file join $::scratch gap_$kind.gds]
-    exec $::env(PYTHON_EXE) -c $script [file join $::built guard_tile_$kind.gds] $out guard_tile_$kind 2>@1
+    exec [apasizer::leaf::python] -c $script [file join $::built guard_tile_$kind.gds] $out guard_tile_$kind 2>@1
     return $out
 }
 

@@ -187,14 +187,19 @@ proc ::apasizer::leaf::catalogue_problems {folder} {
 
 # geometry from the GDS
 
+# Python with KLayout's module: PYTHON_EXE, or python3 on the path
+proc ::apasizer::leaf::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
+}
+
 # layout/cells/geometry.py on GDS files: cell -> {gate_area_um2 metal1_pieces tap_pieces nwell_pieces}
 proc ::apasizer::leaf::gds_geometry {paths} {
     variable root
-    if {![info exists ::env(PYTHON_EXE)]} {
-        error "PYTHON_EXE is not set, so KLayout's module cannot be found"
-    }
     set script [file join $root layout cells geometry.py]
-    if {[catch {exec $::env(PYTHON_EXE) $script {*}$paths 2>@1} output]} {
+    if {[catch {exec [python] $script {*}$paths 2>@1} output]} {
         error "geometry.py failed: $output"
     }
     return [parse_geometry $output [llength $paths]]
