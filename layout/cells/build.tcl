@@ -1,5 +1,4 @@
-# Draws every leaf cell of the catalogue into the current folder, as .mag and .gds, in batch
-# (make cells). LEAF_CELLS, when set, names the only cells to draw; the tiles need their cells.
+# Draws every leaf cell of the catalogue into the current folder as .mag and .gds (make cells)
 
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
@@ -16,38 +15,49 @@ if {$source eq "fallback"} {
     puts "leaf cells: the sizing file has no composite section, so the fallback composite units are drawn"
 }
 set drawn {}
-set wanted [expr {[info exists env(LEAF_CELLS)] ? $env(LEAF_CELLS) : ""}]
 
-# tiles last, so that their cells are drawn first
-set order [concat [lsearch -all -inline -not -regexp $cells {family tile_}] \
-    [lsearch -all -inline -regexp $cells {family tile_}]]
-
-foreach cell $order {
+proc draw {cell} {
     set name [dict get $cell name]
-    if {$wanted ne "" && $name ni $wanted} {
-        continue
-    }
     set family [dict get $cell family]
     set params [dict get $cell params]
     set geometry [::leaf::geometry $cell]
     set status [catch {
-    switch -- $family {
-        pair - dummy_pair - isolated {
-            set type [dict get $::leaf::mos_types [dict get $params model]]
-            draw_[expr {$family eq "pair" ? "pair" : $family}] $name $type $geometry
+        switch -- $family {
+            pair - dummy_pair - isolated {
+                set type [dict get $::leaf::mos_types [dict get $params model]]
+                draw_[expr {$family eq "pair" ? "pair" : $family}] $name $type $geometry
+            }
+            res - res_high - dummy_res { draw_resistor $name $family $geometry [dict get $params model] }
+            mim - dummy_mim { draw_mim $name $family $geometry }
+            guard { draw_guard $name $geometry }
+            default { draw_tile $name $family $geometry }
         }
-        res - res_high - dummy_res { draw_resistor $name $family $geometry [dict get $params model] }
-        mim - dummy_mim { draw_mim $name $family $geometry }
-        guard { draw_guard $name $geometry }
-        default { draw_tile $name $family $geometry }
-    }
-    } message]
+    }]
     if {$status} {
         puts "leaf cell $name failed: $::errorInfo"
         exit 1
     }
     puts "leaf cell $name: [dict get $geometry width] x [dict get $geometry height] um"
-    lappend drawn $name
+    lappend ::drawn $name
+}
+
+set tiles {}
+foreach cell $cells {
+    if {[string match tile_* [dict get $cell family]]} {
+        lappend tiles $cell
+    } else {
+        draw $cell
+    }
+}
+
+# Tiles are drawn over their cells as read back from the .mag files. A parent's GDS written in the
+# session that drew its resistor cells lacks the URPM and RPM implants of their segments, and the
+# segments then extract as res_generic_po.
+foreach name $drawn {
+    cellname delete $name
+}
+foreach cell $tiles {
+    draw $cell
 }
 
 set channel [open cells.txt w]

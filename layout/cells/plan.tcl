@@ -319,7 +319,7 @@ proc ::leaf::catalogue {root {body_on_source {}}} {
     }
     lappend segments {*}$composite
     set seen {}
-    set regulator_model ""
+    set resistor_tiles {}
     foreach segment $segments {
         lassign $segment model l
         if {[list $model [expr {double($l)}]] in $seen} {
@@ -333,6 +333,10 @@ proc ::leaf::catalogue {root {body_on_source {}}} {
             family [expr {$high ? "res_high" : "res"}] params $params signed 1]
         lappend cells [dict create name [resistor_name dummy_$prefix $model $l] \
             family dummy_res params $params signed 1]
+        dict set params unit [resistor_name $prefix $model $l]
+        dict set params dummy [resistor_name dummy_$prefix $model $l]
+        lappend resistor_tiles [dict create name tile_[resistor_name $prefix $model $l] \
+            family tile_res params $params signed 1]
     }
 
     set side [dict get $passive cap_mim_m3_1 side]
@@ -360,6 +364,7 @@ proc ::leaf::catalogue {root {body_on_source {}}} {
         lappend cells [dict create name tile_pair_iso_[dict get $::leaf::mos_types $model] \
             family tile_isolated params $params signed 1]
     }
+    lappend cells {*}$resistor_tiles
     lappend cells [dict create name tile_mim family tile_mim params [dict create side $side] signed 1]
     foreach kind {p n} {
         lappend cells [dict create name tile_guard_$kind family tile_guard \
@@ -382,6 +387,7 @@ proc ::leaf::geometry {cell} {
         guard { return [guard_geometry [dict get $params kind]] }
         tile_pair { return [tile_pair_geometry $params] }
         tile_isolated { return [tile_isolated_geometry $params] }
+        tile_res { return [tile_res_geometry $params] }
         tile_mim { return [tile_mim_geometry $params] }
         tile_guard { return [tile_guard_geometry $params] }
     }
@@ -434,6 +440,25 @@ proc ::leaf::tile_isolated_geometry {params} {
         places $places ports $ports]
 }
 
+# Resistor tile: dummy, two segments and dummy side by side; the dummies' nets stay inside
+proc ::leaf::tile_res_geometry {params} {
+    set unit [resistor_geometry segment [dict get $params w] [dict get $params l]]
+    set width [dict get $unit width]
+    set places {}
+    set ports [dict create]
+    foreach child [list dummy unit unit dummy] column {0 1 2 3} {
+        lappend places [list [dict get $params $child] [snap [expr {$column * $width}]] 0 0]
+    }
+    foreach number {1 2} {
+        dict for {name place} [dict get $unit ports] {
+            lassign $place x k
+            dict set ports $name$number [list [snap [expr {$number * $width + $x}]] $k]
+        }
+    }
+    return [dict create kind tile width [snap [expr {4 * $width}]] height [dict get $unit height] \
+        places $places ports $ports]
+}
+
 proc ::leaf::tile_mim_geometry {params} {
     set unit [mim_geometry unit [dict get $params side]]
     set side [dict get $unit width]
@@ -470,7 +495,7 @@ proc ::leaf::tile_guard_geometry {params} {
 # port names in schematic order
 proc ::leaf::port_order {ports} {
     set ports [dict keys $ports]
-    set order {DA GA S GB DB DA1 GA1 S1 GB1 DB1 DA2 GA2 S2 GB2 DB2 P N T T1 T2 T3 T4 B VDD VSS}
+    set order {DA GA S GB DB DA1 GA1 S1 GB1 DB1 DA2 GA2 S2 GB2 DB2 P N P1 N1 P2 N2 T T1 T2 T3 T4 B VDD VSS}
     set sorted [lsort -command [list apply {{order a b} {
         expr {[lsearch $order $a] - [lsearch $order $b]}
     }} $order] $ports]

@@ -63,6 +63,14 @@ proc subcircuit {cell} {
                     [mos_line XB$number DB$number GB$number S$number S$number $params]
             }
         }
+        tile_res {
+            # the dummies at the ends are shorted, and LVS drops them
+            set model sky130_fd_pr__[dict get $params model]
+            set length [number [dict get $params l]]
+            foreach number {1 2} {
+                lappend lines "XR$number P$number N$number SUB $model L=$length"
+            }
+        }
         tile_mim {
             set side [number [dict get $params side]]
             foreach number {1 2 3 4} {
