@@ -9,8 +9,9 @@ will place these cells and never draws a device itself.
 The sign-off lists the cells that design/vdiba_osc.size uses, each as a `[[cell]]` with its own
 schematic in netlist/cells/leaf_cells.spice, and tiles of abutted units so that abutment is checked
 too: two pair units back to back between dummies (NMOS and PMOS), two isolated units, a 2 x 2 MIM
-array, a ring corner of each guard tile, and two segments between dummies for every segment. netlist/cells/generate.tcl writes both the schematics and signoff/leaf_cells.toml from
-the same catalogue, and signoff's rebuilt check holds the committed files to the ones `make` builds.
+array, a ring corner of each guard tile, and two segments between dummies for every segment.
+netlist/cells/generate.tcl writes both the schematics and signoff/leaf_cells.toml from the same
+catalogue, and signoff's rebuilt check holds the committed files to the ones `make` builds.
 
 ## Pitch and tracks
 
@@ -24,7 +25,7 @@ centred where its track crosses its column, so that the tiler can drop a via1 on
 | pair unit | B (body strip) | 1 | middle of the cell |
 | pair unit | DA, S, DB | 2, 3, 4 | over the drain, source and drain contacts |
 | pair unit | GA, GB | first two tracks clear of the diffusion | over each gate |
-| isolated unit | as the pair unit, three tracks up | | three pitches in |
+| isolated unit | DA, S, DB, GA, GB | three above the pair unit's | three pitches further in |
 | isolated unit | VDD (ring) | 0 | middle of the cell |
 | resistor segment | N, P | 3, and the track of the top head | middle of the body |
 | MIM unit | T (metal4), B (metal3) | middle, 0 | middle, track 0's column |
@@ -47,7 +48,7 @@ input pair, m6 and its replica, the regulator's pair and detector, the steering 
 copy). The abutment box is the deep n-well's outline, and the n-well and the ring's tap reach one
 pitch beyond it. Two units placed side by side on their boxes therefore lay their rings on top of
 each other and merge their deep n-wells. A ring drawn wholly inside each box would leave the two
-deep n-wells 0.9 um apart, against the kit's 6.3 um spacing rule.
+deep n-wells less than 1 um apart, against the kit's 6.3 um spacing rule.
 
 A resistor segment is one body of the model's width between two contact heads. Magic reports a
 res_xhigh_po or res_high_po body 0.16 um longer than it is drawn, so the body is drawn that much
