@@ -196,11 +196,12 @@ cut_too_close (tests/faults/cut_too_close.patch) moves one contact cut of each g
 toward its neighbour, which drc must catch on guard_tile_p (licon.2).
 
 The cells cost CI little. We ran the steps of .ci/run, without its package installs, on a clean
-clone of commit 67ce0b3 held to two cores with taskset. The whole run took 1527 s: `make` 592 s,
-`make test` 139 s and `signoff run signoff/vdiba_osc.toml -D form=_short` 796 s. In the sign-off,
-drc, lvs and pex of the 46 listed cells took 33 s each and ran beside the spec check (609 s), and
-the three faults together took 186 s. `make cells` takes about a second and leaf_cells.test about
-5 s.
+clone of commit 5bda0c2 held to two cores with taskset. The whole run took 1629 s: `make` 587 s,
+`make test` 166 s and `signoff run signoff/vdiba_osc.toml -D form=_short` 876 s. In the sign-off,
+drc, lvs and pex of the 52 listed cells took about 30 s each and ran beside the spec check (669 s),
+and the three faults together took 206 s, of which cut_too_close took about 8 s in a run of its
+own. `make cells` takes about a second and leaf_cells.test about 5 s. pytest was not installed in
+that run, so the run counted the Python cross-checks as one failure.
 
 Signoff's lvs refuses a cell whose schematic holds no device, and the guard tiles and their ring
 corners have none. For those, leaf_cells.test checks from the GDS that the cell has no gate and that
