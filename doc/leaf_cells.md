@@ -52,12 +52,12 @@ deep n-wells less than 1 um apart, against the kit's 6.3 um spacing rule.
 
 A resistor segment is one body of the model's width between two contact heads. Magic reports a
 res_xhigh_po or res_high_po body 0.16 um longer than it is drawn, so the body is drawn that much
-shorter than the model length. The res_seg family draws every res_xhigh_po width that the unit
-library offers and the composite's res_xhigh_po parts, and res_seg_high draws the composite's
-res_high_po parts. The sizing file has no composite section yet, so the cells follow the fallback
-units: res_xhigh_po_5p73 at 1.5 um and res_high_po_1p41 at 6.9 um for the wide unit,
-res_xhigh_po_1p41 at 1.6 um and res_high_po_0p35 at 8.4 um for the narrow one. Once the section is
-there, the catalogue reads the models and lengths from it.
+shorter than the model length. The res_seg family draws the composite units' res_xhigh_po parts
+and res_seg_high their res_high_po parts, with the models and lengths read from the composite
+section of design/vdiba_osc.size: res_xhigh_po_5p73 at 1.5 um and res_high_po_1p41 at 9.7 um for
+the wide unit, res_xhigh_po_2p85 at 3.63 um and res_high_po_0p35 at 10.94 um for the narrow one.
+Without that section the catalogue falls back to res_xhigh_po_5p73 at 1.5 um, res_high_po_1p41 at
+6.9 um, res_xhigh_po_1p41 at 1.6 um and res_high_po_0p35 at 8.4 um.
 
 The MIM unit is one 10 x 10 um cap_mim_m3_1 with its top-plate via. Its metal3 bottom plate covers
 the whole cell, so units in an array share it.
