@@ -58,8 +58,8 @@ benches/osc_measure.tcl reads each run's waveform and prints start-up, frequency
 current. The push bench (benches/push.sp) steps the supply by 100 mV and the ripple bench
 (benches/ripple.sp) ripples it at 1 MHz, and benches/supply_measure.tcl prints the change in
 frequency for each. CI runs all three through `.ci/run`, which also installs tcllib, patch, pytest,
-sympy and numpy, and gives signoff `-D form=_short` so that the benches run their short forms
-(benches/*_short.sp, 2 ns steps). `tclsh scripts/osc_table.tcl`, `tclsh scripts/supply_table.tcl` and
+sympy, numpy and KLayout's Python module, and gives signoff `-D form=_short` so that the benches run
+their short forms (benches/*_short.sp, 2 ns steps). `tclsh scripts/osc_table.tcl`, `tclsh scripts/supply_table.tcl` and
 `tclsh scripts/osc_plots.tcl` write the bench tables and plots of doc/vdiba_osc.md from a sign-off run.
 
 ## Tools
