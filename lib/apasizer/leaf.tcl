@@ -264,20 +264,7 @@ proc ::apasizer::leaf::kit_parameter {library process pattern name} {
 
 # Lines of one subcircuit of a model file, .subckt to .ends, as one text
 proc ::apasizer::leaf::subcircuit_text {path subckt} {
-    set lines {}
-    set inside 0
-    foreach line [split [::apasizer::ngspice::read_file $path] \n] {
-        if {!$inside && [regexp "^\\.subckt\\s+$subckt\\s" $line]} {
-            set inside 1
-        }
-        if {$inside} {
-            lappend lines $line
-            if {[regexp {^\.ends\M} $line]} {
-                return [join $lines \n]
-            }
-        }
-    }
-    error "model file $path has no complete subckt $subckt"
+    return [join [::apasizer::restc::subcircuit_lines $path $subckt] \n]
 }
 
 # The numbers that a pattern picks out of a subcircuit's text

@@ -35,23 +35,28 @@ proc ::apasizer::restc::evaluate {text values where} {
 proc ::apasizer::restc::card {library {process tt}} {
     variable subckt
     set path [included $library $process */models_resistors.spice]
+    return [list $path [subcircuit_lines $path $subckt]]
+}
+
+# Lines of one subcircuit of a model file, .subckt to .ends
+proc ::apasizer::restc::subcircuit_lines {path name} {
     set lines {}
     set inside 0
     foreach line [split [::apasizer::ngspice::read_file $path] \n] {
-        if {!$inside && [regexp "^\\.subckt\\s+$subckt\\s" $line]} {
+        if {!$inside && [regexp "^\\.subckt\\s+$name\\s" $line]} {
             set inside 1
         }
         if {$inside} {
             lappend lines $line
             if {[regexp "^\\.ends\\M" $line]} {
-                return [list $path $lines]
+                return $lines
             }
         }
     }
     if {$inside} {
-        error "model file $path: subckt $subckt has no .ends"
+        error "model file $path: subckt $name has no .ends"
     }
-    error "model file $path has no subckt $subckt"
+    error "model file $path has no subckt $name"
 }
 
 # The body's .model line as name -> value text; every field must parse
