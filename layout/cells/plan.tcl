@@ -405,19 +405,27 @@ proc ::leaf::tile_pair_geometry {params} {
         [list [dict get $params unit] [snap [expr {$dummy_width + $unit_width}]] 0 1] \
         [list [dict get $params dummy] [snap [expr {$dummy_width + 2 * $unit_width}]] 0 0]]
     set ports [dict create B [list [snap [expr {$dummy_width / 2.0}]] [lindex [dict get $unit ports B] 1]]]
-    foreach number {1 2} origin [list $dummy_width [snap [expr {$dummy_width + $unit_width}]]] \
-            mirrored {0 1} {
-        dict for {name place} [dict get $unit ports] {
-            lassign $place x k
-            if {$name eq "B"} {
-                continue
-            }
-            set x [expr {$mirrored ? $origin + $unit_width - $x : $origin + $x}]
-            dict set ports $name$number [list [snap $x] $k]
-        }
-    }
+    set ports [dict merge $ports [pair_ports [dict get $unit ports] B $dummy_width \
+        [snap [expr {$dummy_width + $unit_width}]] $unit_width]]
     return [dict create kind tile width [snap [expr {2 * ($dummy_width + $unit_width)}]] \
         height [dict get $unit height] places $places ports $ports]
+}
+
+# Ports of two units side by side, the second mirrored left to right, numbered 1 and 2; the shared
+# port is left out
+proc ::leaf::pair_ports {ports shared first second width} {
+    set result [dict create]
+    foreach number {1 2} origin [list $first $second] mirrored {0 1} {
+        dict for {name place} $ports {
+            lassign $place x k
+            if {$name eq $shared} {
+                continue
+            }
+            set x [expr {$mirrored ? $origin + $width - $x : $origin + $x}]
+            dict set result $name$number [list [snap $x] $k]
+        }
+    }
+    return $result
 }
 
 # Isolated tile: the unit, then the unit mirrored left to right, sharing the ring between them
@@ -426,16 +434,7 @@ proc ::leaf::tile_isolated_geometry {params} {
     set width [dict get $unit width]
     set places [list [list [dict get $params unit] 0 0 0] [list [dict get $params unit] $width 0 1]]
     set ports [dict create VDD [dict get $unit ports VDD]]
-    foreach number {1 2} origin [list 0 $width] mirrored {0 1} {
-        dict for {name place} [dict get $unit ports] {
-            lassign $place x k
-            if {$name eq "VDD"} {
-                continue
-            }
-            set x [expr {$mirrored ? $origin + $width - $x : $origin + $x}]
-            dict set ports $name$number [list [snap $x] $k]
-        }
-    }
+    set ports [dict merge $ports [pair_ports [dict get $unit ports] VDD 0 $width $width]]
     return [dict create kind tile width [snap [expr {2 * $width}]] height [dict get $unit height] \
         places $places ports $ports]
 }
