@@ -197,7 +197,7 @@ was not committed, is recorded under DR20.
      - The full-form osc runs and the push and ripple benches would take about 41 minutes on two cores before extraction enlarges the netlist.
      - moderate
      - CI runs the short forms, and the layout work times one short-form run of the extracted netlist before it budgets CI.
-     - open: vdiba_osc has no layout yet. `.ci/run` with the short forms took 39 minutes on two cores at commit cc86ac6 (doc/vdiba_osc.md, Osc bench).
+     - open: vdiba_osc has no layout yet. `.ci/run` with the short forms took 29 minutes on two cores on a clean clone of commit 10c3cc7 (doc/vdiba_osc.md, Osc bench).
    * - DR22
      - With Rb a composite and the regulator's loads plain res_xhigh_po, the preamplifier's gain moves as their ratio, 0.79 times at 125 C and 1.15 times at -40 C.
      - serious
