@@ -418,11 +418,11 @@ without sustained ringing, and the supply current stays under 436 uA, against th
 nearly all second harmonic, and it follows the regulated amplitude (see THD against amplitude below).
 The regulated tail is 53 to 57% of the maximum. The regulated amplitude at `a` follows n UT, from
 24.1 mV at `ss_cold_rc_high` to 41.0 mV at `ff_hot_rc_low`, and lies 6 to 10% above the law runs at
-the three corners. The regulator's own share, 21.2 uA at tt and 33.9 uA at `ff_hot_rc_low`
+the three corners. The regulator's own share is 21.0 uA at tt and 31.7 uA at `ff_hot_rc_low`
 (`tclsh studies/regulator_idd.tcl`, an operating point of the bias cell and the regulator with VC at
-its running level), and the plot below are of the design before the composite resistors (commit
-eed84d6) and were not run again. That share was 1.2 uA over the architecture's budget line for the
-regulator at tt (10 to 20 uA) and inside it at the worst corner (40 uA).
+its running level, run on the mended design). That is 1.0 uA over the architecture's budget line for
+the regulator at tt (10 to 20 uA) and inside it at the worst corner (40 uA). The plot below is of
+the design before the composite resistors (commit eed84d6) and was not drawn again.
 
 The plot shows the tail-control node VC, the tail current and OUT at `ss_cold_rc_high`, the
 corner that settles last. It was drawn by `tclsh scripts/plot_wave.tcl doc/vdiba_osc_regulator.svg
