@@ -421,16 +421,15 @@ The regulated tail is 53 to 57% of the maximum. The regulated amplitude at `a` f
 the three corners. The regulator's own share is 21.0 uA at tt and 31.7 uA at `ff_hot_rc_low`
 (`tclsh studies/regulator_idd.tcl`, an operating point of the bias cell and the regulator with VC at
 its running level, run on the mended design). That is 1.0 uA over the architecture's budget line for
-the regulator at tt (10 to 20 uA) and inside it at the worst corner (40 uA). The plot below is of
-the design before the composite resistors (commit eed84d6) and was not drawn again.
+the regulator at tt (10 to 20 uA) and inside it at the worst corner (40 uA).
 
-The plot shows the tail-control node VC, the tail current and OUT at `ss_cold_rc_high`, the
+The plot below shows the tail-control node VC, the tail current and OUT at `ss_cold_rc_high`, the
 corner that settles last. It was drawn by `tclsh scripts/plot_wave.tcl doc/vdiba_osc_regulator.svg
-...` from that corner's run. Until the release 1.39 us after EN, XHS ties VC to VP, which the preset
-source charges through C_int toward the threshold of the XMS copy, and the core grows at its maximum
-tail into the plain core's relaxation. VC then slews to its running level near 0.95 V, the tail falls
-from about 29.5 to 17 uA, and the swing at `a` decays from 685 mV to 43 mV peak to peak without
-falling below its settled value.
+...` from that corner's run on the mended design. Until the release 1.36 us after EN, XHS ties VC to
+VP, which the preset source charges through C_int toward the threshold of the XMS copy, and the core
+grows at its maximum tail into the plain core's relaxation. VC then slews to its running level near
+0.96 V, the tail falls from about 28 to 16 uA, and the swing at `a` decays from 671 mV to 48 mV
+peak to peak without falling below its settled value.
 
 ![Regulator from enable at ss_cold_rc_high](vdiba_osc_regulator.svg)
 
