@@ -429,7 +429,7 @@ corner that settles last. It was drawn by `tclsh scripts/plot_wave.tcl doc/vdiba
 VP, which the preset source charges through C_int toward the threshold of the XMS copy, and the core
 grows at its maximum tail into the plain core's relaxation. VC then slews to its running level near
 0.96 V, the tail falls from about 28 to 16 uA, and the swing at `a` decays from 671 mV to 48 mV
-peak to peak without falling below its settled value.
+peak to peak, dipping to 46 mV (4% under its settled value) on the way.
 
 ![Regulator from enable at ss_cold_rc_high](vdiba_osc_regulator.svg)
 
