@@ -14,5 +14,6 @@ package ifneeded apasizer 0.1 [list apply {{dir} {
     source [file join $dir regulator.tcl]
     source [file join $dir transients.tcl]
     source [file join $dir crossings.tcl]
+    source [file join $dir characterise.tcl]
     package provide apasizer 0.1
 }} $dir]

@@ -1,0 +1,3 @@
+proc ::characterise::write_report {context results} {
+    return 0
+}
