@@ -572,7 +572,9 @@ proc ::apasizer::characterise::corners {{path ""}} {
             }
         }
         set corner [dict merge [dict create res typ cap typ] $block]
-        dict set found [dict get $block name] [dict filter $corner key name process vdd temp res cap]
+        dict set found [dict get $block name] [dict create {*}[concat {*}[lmap key {name process vdd temp res cap} {
+            list $key [dict get $corner $key]
+        }]]]
     }
     if {[dict size $found] == 0} {
         error "$path holds no corner"
@@ -717,6 +719,17 @@ proc ::apasizer::characterise::missing_samples {results samples corner form benc
     return $found
 }
 
+# Names of the rows on figure among misses {row value bound ...}
+proc ::apasizer::characterise::missed_on {misses held figure} {
+    set found {}
+    foreach {row value bound} $misses {
+        if {[dict get $held $row figure] eq $figure} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
 # tables
 
 proc ::apasizer::characterise::quantity {figure value} {
@@ -736,16 +749,13 @@ proc ::apasizer::characterise::cell {results name form figure held} {
             || [dict get $results $name $form $bench status] ne "ok"} {
         return failed
     }
-    set missed [dict filter [misses [dict get $results $name $form $bench figures] $held $bench] \
-        script {row value} {
-        expr {[dict get $held $row figure] eq $figure}
-    }]
     set figures [dict get $results $name $form $bench figures]
+    set missed [missed_on [misses $figures $held $bench] $held $figure]
     if {![dict exists $figures $figure_name]} {
-        return [expr {[dict size $missed] ? "none, missed" : "none"}]
+        return [expr {$missed ne "" ? "none, missed" : "none"}]
     }
     set text [format [dict get [figure_info $figure] format] [dict get $figures $figure_name]]
-    if {[dict size $missed]} {
+    if {$missed ne ""} {
         append text " missed"
     }
     return $text

@@ -43,6 +43,16 @@ quotes. `make crossings` runs the crossing study outside CI: the osc bench's sho
 passive corners and six crossings, each as ngspice runs the kit and with res_xhigh_po's temperature
 coefficient restored, into studies/crossings.md (`JOBS=N` caps the parallel runs).
 
+`make characterise` runs the characterisation, also outside CI. Every bench runs at the five
+process corners, three supplies and three temperatures, and the osc and bias benches at 60
+fixed-seed mismatch samples of tt, ff_cold and fs_cold_high, each as the kit runs and with the
+coefficients restored. The report goes to doc/characterisation.md with its plots in
+doc/characterisation/. `CHARACTERISE_NETLIST` names the netlist (the schematic by default, the
+extracted one once the layout exists), `FORM=full` picks the full decks in place of the short
+ones, `JOBS=N` caps the parallel runs and `RUNS=DIR` moves the run folders out of build/runs.
+With `RESUME=1` a run already finished with the same deck is read again, not rerun. The whole
+short-form run took about an hour on three cores.
+
 `make signoff` runs the sign-off, `signoff run signoff/vdiba_osc.toml`. Its osc bench
 (benches/osc.sp) runs vdiba_osc from enable with 0.5 ns steps to 12.5 us, and
 benches/osc_measure.tcl reads each run's waveform and prints start-up, frequency, THD and supply
