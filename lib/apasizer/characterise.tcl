@@ -30,7 +30,7 @@ namespace eval ::apasizer::characterise {
         bias.ibias_ua "Bias current" uA %.2f {least greatest}
         bias.t_bias_us "Bias settling" us %.3f greatest
         bias.t_vmid_ns "VMID settling" ns %.1f greatest
-        bias.idd_off_ua "Bias cell current with EN low" uA %.4f greatest
+        bias.idd_off_ua "Bias cell current with EN low" uA %.3g greatest
         bias.idd_ua "Bias cell supply current" uA %.2f greatest
         bias.ibias_spread_pct "Bias current spread over the supply" % %.2f greatest
     }
@@ -43,7 +43,6 @@ namespace eval ::apasizer::characterise {
         ripple {running}
         bias {ibias_ua ibias_spread_pct idd_ua idd_off_ua t_vmid_ns t_bias_us}
     }
-    variable kit_model sky130_fd_pr__res_xhigh_po
 }
 
 # grid
@@ -193,10 +192,6 @@ proc ::apasizer::characterise::deck_path {setup bench form} {
     variable forms
     check_form $form
     return [string map [list {$form} [dict get $forms $form]] [dict get $setup $bench deck]]
-}
-
-proc ::apasizer::characterise::has_forms {setup bench} {
-    return [string match {*$form*} [dict get $setup $bench deck]]
 }
 
 # Rows of the sign-off's configuration and the limits file it includes, on the characterised
