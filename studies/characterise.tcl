@@ -86,8 +86,14 @@ proc ::characterise::plan {options setup points samples} {
     return $runs
 }
 
+# a line every 25 runs; two runs can end between calls, so the count can step past a multiple of 25
 proc ::characterise::progress {done total} {
-    if {$done % 25 == 0 || $done == $total} {
+    variable reported
+    if {![info exists reported]} {
+        set reported 0
+    }
+    if {$done - $reported >= 25 || $done == $total} {
+        set reported $done
         puts "[clock format [clock seconds] -format %H:%M:%S -gmt 1] $done of $total runs"
         flush stdout
     }

@@ -127,6 +127,28 @@ proc ::characterise::uncovered_lines {context results} {
     return $lines
 }
 
+# Words for one entry's misses in one form; a failed run is named once, not by each row it leaves
+proc ::characterise::miss_words {results name form benches held} {
+    set words {}
+    foreach bench $benches {
+        if {![dict exists $results $name $form $bench status]
+                || [dict get $results $name $form $bench status] ne "ok"} {
+            lappend words "the $bench run failed"
+            continue
+        }
+        foreach {row value bound} [apasizer::characterise::misses \
+                [dict get $results $name $form $bench figures] $held $bench] {
+            set figure [dict get $held $row figure]
+            if {$value eq ""} {
+                lappend words "$row (no [lindex [split $figure .] 1], $bound)"
+            } else {
+                lappend words "$row ([apasizer::characterise::quantity $figure $value], $bound)"
+            }
+        }
+    }
+    return $words
+}
+
 # Every point that misses a binding row, one line a point and form
 proc ::characterise::miss_lines {context results} {
     variable form_names
@@ -137,19 +159,9 @@ proc ::characterise::miss_lines {context results} {
     dict for {name entry} $points {
         set held [apasizer::characterise::point_rows $rows $corners $entry]
         foreach form $apasizer::characterise::coefficients {
-            set missed [apasizer::characterise::entry_misses [dict get $results point] $name $form \
-                $apasizer::characterise::benches $held]
-            if {$missed eq ""} {
+            set words [miss_words [dict get $results point] $name $form $apasizer::characterise::benches $held]
+            if {$words eq ""} {
                 continue
-            }
-            set words {}
-            foreach {row value bound} $missed {
-                set figure [dict get $held $row figure]
-                if {$value eq ""} {
-                    lappend words "$row (no [lindex [split $figure .] 1]; $bound)"
-                } else {
-                    lappend words "$row ([apasizer::characterise::quantity $figure $value]; $bound)"
-                }
             }
             lappend lines "- [where $points $name], [dict get $form_names $form]: [join $words {, }]."
         }
@@ -200,7 +212,8 @@ proc ::characterise::mismatch_table {context results corner} {
 proc ::characterise::mismatch_count_table {context results} {
     set samples [dict get $context samples]
     set rows [dict get $context rows]
-    set lines [list "| Corner | Samples | Missing a row, as the kit runs | Restored |" "|---|---:|---|---|"]
+    set lines [list "| Corner | Samples | Missing a row, as the kit runs | Restored |\
+        Frequency sigma/mean, as the kit runs | Restored |" "|---|---:|---|---|---:|---:|"]
     foreach corner $apasizer::characterise::mismatch_corners {
         set count [dict size [dict filter $samples script {name entry} {
             expr {[dict get $entry corner] eq $corner}
@@ -216,6 +229,15 @@ proc ::characterise::mismatch_count_table {context results} {
             }
             append line " $text |"
         }
+        foreach form $apasizer::characterise::coefficients {
+            set stats [apasizer::characterise::sample_statistics [dict get $results sample] $samples \
+                $corner $form osc.f_mhz]
+            if {[dict exists $stats mean]} {
+                append line " [format %.2f [expr {100.0 * [dict get $stats sigma] / [dict get $stats mean]}]]% |"
+            } else {
+                append line " none |"
+            }
+        }
         lappend lines $line
     }
     return $lines
@@ -230,16 +252,9 @@ proc ::characterise::sample_miss_lines {context results} {
     dict for {name entry} $samples {
         set held [apasizer::characterise::sample_rows $rows $entry]
         foreach form $apasizer::characterise::coefficients {
-            set missed [apasizer::characterise::entry_misses [dict get $results sample] $name $form \
-                $::characterise::sample_benches $held]
-            if {$missed eq ""} {
+            set words [miss_words [dict get $results sample] $name $form $::characterise::sample_benches $held]
+            if {$words eq ""} {
                 continue
-            }
-            set words {}
-            foreach {row value bound} $missed {
-                set figure [dict get $held $row figure]
-                lappend words [expr {$value eq "" ? "$row (no value)" :
-                    "$row ([apasizer::characterise::quantity $figure $value])"}]
             }
             lappend lines "- [where $samples $name], [dict get $form_names $form]: [join $words {, }]."
         }
@@ -516,8 +531,8 @@ proc ::characterise::write_report {context results} {
     lappend lines "## Worst cases" ""
     lappend lines "The worst point of every figure over the 45 points, in each form, with the locked corner\
         that covers it where there is one. A figure bound from both sides is searched both ways. The\
-        binding rows are those of signoff/vdiba_osc.limits.toml; a row that names corners holds only at\
-        points a named corner covers." ""
+        binding rows are those of signoff/vdiba_osc.limits.toml, and a row that names corners holds only\
+        at points that a named corner covers." ""
     lappend lines {*}[worst_table $context $results] ""
     set uncovered [uncovered_lines $context $results]
     lappend lines "### Worst points outside the locked corners" ""
@@ -535,8 +550,11 @@ proc ::characterise::write_report {context results} {
     }
 
     lappend lines "## Mismatch" ""
-    lappend lines "Samples that miss a binding row or failed, at each corner. A sample is held to every\
-        binding row that holds at its corner, those for mismatch samples among them." ""
+    lappend lines "A sample is held to every binding row that holds at its corner, those for mismatch\
+        samples among them. The table counts the samples that miss one or failed, and gives the\
+        frequency's sigma over mean, which the stretch row freq_sigma bounds at\
+        [format %g [expr {100 * [dict get $rows freq_sigma max]}]]% over [format %.0f [dict get $rows freq_sigma samples]]\
+        samples at tt." ""
     lappend lines {*}[mismatch_count_table $context $results] ""
     set sample_misses [sample_miss_lines $context $results]
     if {$sample_misses ne ""} {
