@@ -530,7 +530,8 @@ proc ::characterise::write_report {context results} {
 
     lappend lines "## Worst cases" ""
     lappend lines "The worst point of every figure over the 45 points, in each form, with the locked corner\
-        that covers it where there is one. A figure bound from both sides is searched both ways. The\
+        that covers it where there is one. A figure bound from both sides is searched both ways, and a\
+        run that gave no value of the figure is passed over here and listed among the points that miss. The\
         binding rows are those of signoff/vdiba_osc.limits.toml, and a row that names corners holds only\
         at points that a named corner covers." ""
     lappend lines {*}[worst_table $context $results] ""
