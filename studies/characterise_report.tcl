@@ -411,69 +411,56 @@ proc ::characterise::startup_plot {folder title t_start path {columns 700}} {
     apasizer::ngspice::write_file $path "[svg 700 320 $lines]\n"
 }
 
-# Histogram of the samples' frequency, a panel a corner, both forms over one set of bins
+# Histogram of the samples' frequency, a panel a corner and form: the forms lie apart at the cold
+# corners, so each panel has bins of its own
 proc ::characterise::histogram_plot {context results path} {
     variable form_colours
+    variable form_names
     variable histogram_bins
     set samples [dict get $context samples]
     set lines {}
-    set left 60
-    foreach corner $apasizer::characterise::mismatch_corners {
-        set values [dict create]
-        set all {}
-        foreach form $apasizer::characterise::coefficients {
-            dict set values $form {}
+    set top 30
+    foreach form $apasizer::characterise::coefficients {
+        set left 60
+        foreach corner $apasizer::characterise::mismatch_corners {
+            set values {}
             dict for {name entry} $samples {
                 if {[dict get $entry corner] eq $corner
                         && [dict exists $results sample $name $form osc figures f_mhz]} {
-                    set value [dict get $results sample $name $form osc figures f_mhz]
-                    dict lappend values $form $value
-                    lappend all $value
+                    lappend values [dict get $results sample $name $form osc figures f_mhz]
                 }
             }
-        }
-        if {[llength $all] < 2} {
-            error "no mismatch frequencies at $corner to plot"
-        }
-        lassign [padded $all 0.02] low high
-        set width [expr {($high - $low) / $histogram_bins}]
-        set counts [dict create]
-        set most 1
-        foreach form $apasizer::characterise::coefficients {
+            if {[llength $values] < 2} {
+                error "fewer than two mismatch frequencies at $corner, $form"
+            }
+            lassign [padded $values 0.02] low high
+            set width [expr {($high - $low) / $histogram_bins}]
             set bins [lrepeat $histogram_bins 0]
-            foreach value [dict get $values $form] {
+            foreach value $values {
                 set index [expr {min($histogram_bins - 1, int(($value - $low) / $width))}]
                 lset bins $index [expr {[lindex $bins $index] + 1}]
             }
-            dict set counts $form $bins
-            set most [expr {max($most, [tcl::mathfunc::max {*}$bins])}]
-        }
-        lassign [frame [list $low $high] [list 0 [expr {$most * 1.1}]] "Frequency (MHz)" "Samples" \
-            $corner $left 30 240 220] panel transform
-        lappend lines {*}$panel
-        foreach form $apasizer::characterise::coefficients {
+            set most [tcl::mathfunc::max {*}$bins]
+            lassign [frame [list $low $high] [list 0 [expr {$most * 1.15}]] "Frequency (MHz)" "Samples" \
+                "$corner, [dict get $form_names $form]" $left $top 240 200] panel transform
+            lappend lines {*}$panel
             set index 0
-            foreach count [dict get $counts $form] {
+            foreach count $bins {
                 set from [expr {$low + $index * $width}]
                 lassign [to_px $transform $from $count] x y
                 lassign [to_px $transform [expr {$from + $width}] 0] x_end y_base
                 if {$count > 0} {
                     lappend lines "<rect x=\"$x\" y=\"$y\" width=\"[format %.1f [expr {$x_end - $x}]]\"\
                         height=\"[format %.1f [expr {$y_base - $y}]]\" fill=\"[dict get $form_colours $form]\"\
-                        fill-opacity=\"0.5\" stroke=\"[dict get $form_colours $form]\"/>"
+                        fill-opacity=\"0.6\" stroke=\"[dict get $form_colours $form]\"/>"
                 }
                 incr index
             }
+            incr left 320
         }
-        incr left 320
+        incr top 290
     }
-    set x 380
-    foreach form $apasizer::characterise::coefficients {
-        lappend lines "<rect x=\"$x\" y=\"300\" width=\"12\" height=\"12\" fill=\"[dict get $form_colours $form]\" fill-opacity=\"0.5\"/>"
-        lappend lines "<text x=\"[expr {$x + 16}]\" y=\"310\" font-size=\"12\">[expr {$form eq "kit" ? "as the kit runs" : "restored"}]</text>"
-        incr x 120
-    }
-    apasizer::ngspice::write_file $path "[svg 980 320 $lines]\n"
+    apasizer::ngspice::write_file $path "[svg 980 580 $lines]\n"
 }
 
 # report
