@@ -57,14 +57,16 @@ crossings:
 	tclsh studies/crossings.tcl --netlist $(CROSSINGS_NETLIST) $(if $(JOBS),--jobs $(JOBS))
 
 # The characterisation runs outside CI, on every core unless JOBS caps it. FORM picks the
-# benches' short or full decks, RUNS the folder that holds the runs.
+# benches' short or full decks, RUNS the folder that holds the runs, SAMPLE_BENCHES the benches
+# run at the mismatch samples.
 CHARACTERISE_NETLIST ?= netlist/vdiba_osc.spice
 FORM ?= short
 
 .PHONY: characterise
 characterise:
 	tclsh studies/characterise.tcl --netlist $(CHARACTERISE_NETLIST) --form $(FORM) \
-		$(if $(JOBS),--jobs $(JOBS)) $(if $(RUNS),--runs $(RUNS)) $(if $(RESUME),--resume $(RESUME))
+		$(if $(JOBS),--jobs $(JOBS)) $(if $(RUNS),--runs $(RUNS)) $(if $(RESUME),--resume $(RESUME)) \
+		$(if $(SAMPLE_BENCHES),--sample-benches "$(SAMPLE_BENCHES)")
 
 signoff: all
 	signoff run signoff/vdiba_osc.toml

@@ -2,7 +2,7 @@
 # and bias benches at 60 mismatch samples of three locked corners, as the kit runs and with
 # res_xhigh_po's coefficients restored, written to doc/characterisation.md
 # Usage: tclsh studies/characterise.tcl ?--netlist PATH? ?--form short|full? ?--jobs N? ?--runs DIR?
-#        ?--resume 0|1? ?--report-only 0|1? (under taskset)
+#        ?--resume 0|1? ?--report-only 0|1? ?--sample-benches "osc bias ..."? (under taskset)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
@@ -13,8 +13,8 @@ namespace eval ::characterise {
     variable report [file join $root doc characterisation.md]
     variable plots [file join $root doc characterisation]
     variable form_names {kit "as the kit runs" restored "with the coefficients restored"}
-    # push and ripple run at the points only: at the samples they would triple the run's time,
-    # and no row holds them under mismatch
+    # push and ripple run at the points only unless asked: at the samples they would triple the
+    # run's time, and no row holds them under mismatch
     variable sample_benches {osc bias}
     variable histogram_bins 12
 }
@@ -22,13 +22,14 @@ namespace eval ::characterise {
 proc ::characterise::options {arguments} {
     variable root
     set usage "usage: tclsh studies/characterise.tcl ?--netlist PATH? ?--form short|full? ?--jobs N?\
-        ?--runs DIR? ?--resume 0|1? ?--report-only 0|1?"
+        ?--runs DIR? ?--resume 0|1? ?--report-only 0|1? ?--sample-benches \"osc bias ...\"?"
     if {[llength $arguments] % 2} {
         error $usage
     }
-    set names {--netlist --form --jobs --runs --resume --report-only}
+    set names {--netlist --form --jobs --runs --resume --report-only --sample-benches}
     set defaults [list --netlist [file join $root netlist vdiba_osc.spice] --form short --jobs 0 \
-        --runs [file join $root build runs characterise] --resume 0 --report-only 0]
+        --runs [file join $root build runs characterise] --resume 0 --report-only 0 \
+        --sample-benches $::characterise::sample_benches]
     set options [::apasizer::bench::options [concat $defaults $arguments] $names $usage]
     foreach name {--netlist --runs} {
         dict set options $name [file normalize [dict get $options $name]]
@@ -36,6 +37,15 @@ proc ::characterise::options {arguments} {
     apasizer::characterise::check_form [dict get $options --form]
     if {![string is integer -strict [dict get $options --jobs]] || [dict get $options --jobs] < 0} {
         error "--jobs '[dict get $options --jobs]' is not a whole number; $usage"
+    }
+    set chosen [dict get $options --sample-benches]
+    if {![string is list $chosen] || [llength $chosen] == 0 || [llength [lsort -unique $chosen]] != [llength $chosen]} {
+        error "--sample-benches '$chosen' is not a list of benches; $usage"
+    }
+    foreach bench $chosen {
+        if {$bench ni $apasizer::characterise::benches} {
+            error "--sample-benches: unknown bench '$bench', not one of [join $apasizer::characterise::benches {, }]"
+        }
     }
     foreach name {--resume --report-only} {
         if {[dict get $options $name] ni {0 1}} {
@@ -154,6 +164,10 @@ proc ::characterise::main {arguments} {
     variable root
     variable report
     set options [options $arguments]
+    set ::characterise::sample_benches [lmap bench $apasizer::characterise::benches {
+        if {$bench ni [dict get $options --sample-benches]} continue
+        set bench
+    }]
     set command [string trim "tclsh studies/characterise.tcl [join $arguments]"]
     lassign [commit] commit tree
 

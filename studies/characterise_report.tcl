@@ -489,15 +489,24 @@ proc ::characterise::write_report {context results} {
     set deck_words [expr {$form eq "short" ? "short decks (benches/*_short.sp, 2 ns steps)" :
         "full decks (benches/osc.sp, push.sp and ripple.sp)"}]
     set lines [list $first "" "# Characterisation" ""]
-    lappend lines "The schematic [relative [dict get $options --netlist]] was run with the bias cell\
+    set left_out [lmap bench $apasizer::characterise::benches {
+        if {$bench in $::characterise::sample_benches} continue
+        set bench
+    }]
+    set text "The schematic [relative [dict get $options --netlist]] was run with the bias cell\
         [relative [apasizer::size::bias_netlist]] at 45 points, the five process corners at 1.62, 1.80\
         and 1.98 V and at -40, 27 and 125 C, with typical passives. The osc, push and ripple benches\
-        ran their $deck_words, the bias bench its one deck. The osc and bias benches also ran\
+        ran their $deck_words, the bias bench its one deck. The [join $::characterise::sample_benches {, }]\
+        [expr {[llength $::characterise::sample_benches] == 1 ? "bench" : "benches"}] also ran\
         $apasizer::characterise::seeds fixed-seed mismatch samples (seeds 1 to\
         $apasizer::characterise::seeds) at each of the locked corners\
         [join $apasizer::characterise::mismatch_corners {, }], with the kit's mismatch switch on as the\
-        sign-off sets it. Push and ripple were left out at the samples, because no row holds them under\
-        mismatch and they would triple the run's time." ""
+        sign-off sets it."
+    if {$left_out ne ""} {
+        append text " The [join $left_out {, }] [expr {[llength $left_out] == 1 ? "bench was" : "benches were"}]\
+            left out at the samples (--sample-benches)."
+    }
+    lappend lines $text ""
     lappend lines "Every run went twice. As the kit runs, ngspice drops the tc1 and tc2 of every\
         res_xhigh_po body, as in every signed-off run. Restored, each res_xhigh_po instance is swapped\
         for the kit's subcircuit with those coefficients put back (lib/apasizer/restc.tcl), which is what\

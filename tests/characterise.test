@@ -52,6 +52,19 @@ test characterise-covering {a point on a locked corner is covered, one beside it
         [apasizer::characterise::covering $corners [dict create process ss vdd 1.62 temp -40 res high cap high]]
 } -result {sf_hot_low {} ss_cold ss_cold_rc_high}
 
+# options
+
+test characterise-options-sample-benches {the benches at the samples are a list of known benches} -body {
+    list [dict get [::characterise::options {--sample-benches "osc bias push"}] --sample-benches] \
+        [catch {::characterise::options {--sample-benches "osc hum"}} message] $message \
+        [catch {::characterise::options {--sample-benches "osc osc"}}] \
+        [catch {::characterise::options {--sample-benches ""}}]
+} -result {{osc bias push} 1 {--sample-benches: unknown bench 'hum', not one of osc, push, ripple, bias} 1 1}
+
+test characterise-options-form {a form other than short or full is refused} -body {
+    ::characterise::options {--form medium}
+} -returnCodes error -result {unknown bench form 'medium', not one of full, short}
+
 # configuration
 
 test characterise-corners {ten corners, typ passives where a corner names none} -body {
