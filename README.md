@@ -52,6 +52,16 @@ netlist/cells/leaf_cells.spice and signoff/leaf_cells.toml to (`tclsh netlist/ce
 rewrites both). `tclsh scripts/leaf_table.tcl doc/leaf_cells.md RUN` writes the cell list and the
 figures against hand values into doc/leaf_cells.md.
 
+`make characterise` runs the characterisation, also outside CI. Every bench runs at the five
+process corners, three supplies and three temperatures, and the osc and bias benches at 60
+fixed-seed mismatch samples of tt, ff_cold and fs_cold_high, each as the kit runs and with the
+coefficients restored. The report goes to doc/characterisation.md with its plots in
+doc/characterisation/. `CHARACTERISE_NETLIST` names the netlist (the schematic by default, the
+extracted one once the layout exists), `FORM=full` picks the full decks in place of the short
+ones, `JOBS=N` caps the parallel runs and `RUNS=DIR` moves the run folders out of build/runs.
+With `RESUME=1` a run already finished with the same deck is read again, not rerun. The
+short-form run of 1080 runs took 89 minutes on three cores (doc/characterisation.md names the run).
+
 `make signoff` runs the sign-off, `signoff run signoff/vdiba_osc.toml`. Its osc bench
 (benches/osc.sp) runs vdiba_osc from enable with 0.5 ns steps to 12.5 us, and
 benches/osc_measure.tcl reads each run's waveform and prints start-up, frequency, THD and supply
