@@ -77,6 +77,23 @@ test characterise-rows-held {the binding rows held at a point and at a sample} -
         [dict keys [apasizer::characterise::sample_rows $rows [dict get $samples ff_cold_s1]]]
 } -result {{startup freq_typical freq_corners push_step thd supply_current bias_settle bias_current vmid_settle enable_off bias_supply_current} {startup freq_corners push_step thd supply_current bias_settle bias_current vmid_settle enable_off bias_supply_current} {startup freq_corners push_step thd supply_current startup_mismatch thd_mismatch bias_settle bias_current vmid_settle enable_off bias_supply_current}}
 
+test characterise-rows-include-list {an include list reads the rows of every file it names} -body {
+    set one [apasizer::characterise::rows]
+    set single [config_copy vdiba_osc.toml single_include \
+        {{include = ["signoff/vdiba_osc.limits.toml", "signoff/leaf_cells.toml"]} {include = "signoff/vdiba_osc.limits.toml"}}]
+    expr {[dict keys [apasizer::characterise::rows $single]] eq [dict keys $one] && [dict size $one] > 0}
+} -result 1
+
+test characterise-rows-include-twice {a list that names the limits file twice gives each row twice and is refused} -body {
+    apasizer::characterise::rows [config_copy vdiba_osc.toml twice_include \
+        {signoff/leaf_cells.toml signoff/vdiba_osc.limits.toml}]
+} -returnCodes error -match glob -result {*twice_include.toml: row * is given twice}
+
+test characterise-rows-include-garbled {an include list without its closing bracket is refused} -body {
+    apasizer::characterise::rows [config_copy vdiba_osc.toml garbled_include \
+        {{"signoff/leaf_cells.toml"]} {"signoff/leaf_cells.toml"}}]
+} -returnCodes error -match glob -result {*garbled_include.toml: unreadable include line 'include = *}
+
 test characterise-rows-unreadable {a key line of another shape in a row is refused} -body {
     apasizer::characterise::blocks [config_copy vdiba_osc.limits.toml unreadable {{max = 600.0} {max = 600.0 uA}}] spec
 } -returnCodes error -match glob -result {*unreadable.toml line *: unreadable value of max: '600.0 uA'}
@@ -301,7 +318,7 @@ test characterise-deck-sample {a sample's deck switches mismatch on once and tak
     set text [apasizer::characterise::deck [dict get $samples ff_cold_s7] kit $netlists \
         [file join $root benches osc_short.sp] $wrappers]
     list [regexp -all -line {^\.param MC_MM_SWITCH=1$} $text] [regexp -all -line {^\.param MC_MM_SWITCH=0$} $text] \
-        [regexp -all -line {^\.option seed=7$} $text] [regexp -all -line {^\.temp -40\.0$} $text] \
+        [regexp -all -line {^\.option seed=7\M} $text] [regexp -all -line {^\.temp -40\.0$} $text] \
         [regexp -all -line {^\.param vdd=1\.98$} $text]
 } -result {1 0 1 1 1}
 
@@ -484,8 +501,8 @@ test characterise-report-missing-sample {a sample without an outcome fails the r
 # two points against signoff
 
 # The fixtures hold what `signoff sim signoff/vdiba_osc.toml osc -D form=_short --corner sf_hot_low
-# --schematic --samples 0` printed, once as the corner and once moved to 1.98 V and -40 C with
-# --at. The first is the issue's point, which the locked corner sf_hot_low covers, so the second,
+# --schematic --samples 0` printed on the composite design at commit 94d74cd, once as the corner and
+# once moved to 1.98 V and -40 C with --at. The first is the issue's point, which the locked corner sf_hot_low covers, so the second,
 # which no locked corner covers, is the one that counts.
 test characterise-against-signoff {sf at 1.62 V, 125 C and at 1.98 V, -40 C as the kit runs are within 0.1% of signoff's frequency} -body {
     set batch {}

@@ -208,7 +208,16 @@ proc ::apasizer::characterise::rows {{path ""}} {
     set text [::apasizer::ngspice::read_file $path]
     if {[regexp -line {^include\s*=\s*"([^"]+)"\s*$} $text -> included]} {
         set found [rows [file join $root $included]]
-    } elseif {[regexp -line {^include\s*=} $text line]} {
+    } elseif {[regexp -line {^include\s*=\s*\[((?:\s*"[^"]+"\s*,?)+)\]\s*$} $text -> list]} {
+        foreach {- included} [regexp -all -inline {"([^"]+)"} $list] {
+            dict for {name row} [rows [file join $root $included]] {
+                if {[dict exists $found $name]} {
+                    error "$path: row $name is given twice"
+                }
+                dict set found $name $row
+            }
+        }
+    } elseif {[regexp -line {^include\s*=.*$} $text line]} {
         error "$path: unreadable include line '$line'"
     }
     foreach block [blocks $path spec] {
