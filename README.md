@@ -60,7 +60,8 @@ doc/characterisation/. `CHARACTERISE_NETLIST` names the netlist (the schematic b
 extracted one once the layout exists), `FORM=full` picks the full decks in place of the short
 ones, `JOBS=N` caps the parallel runs and `RUNS=DIR` moves the run folders out of build/runs.
 With `RESUME=1` a run already finished with the same deck is read again, not rerun. The
-short-form run of 1080 runs took 89 minutes on three cores (doc/characterisation.md names the run).
+short-form run of 1080 runs took 54 minutes with 6 jobs on this machine (doc/characterisation.md
+names the run).
 
 `make signoff` runs the sign-off, `signoff run signoff/vdiba_osc.toml`. Its osc bench
 (benches/osc.sp) runs vdiba_osc from enable with 0.5 ns steps to 12.5 us, and
