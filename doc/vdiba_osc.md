@@ -285,9 +285,14 @@ crossing study's restored runs both count.
 There are two kinds. The wide unit, used for R1, R2, Rb and the VMID replica, is a res_xhigh_po_5p73
 part of 1.5 um and a res_high_po_1p41 part. The narrow unit of the regulator is a res_xhigh_po_2p85
 part and a res_high_po_0p35 part, about 14.5 kOhm in all, the value the regulator's unit counts were
-set for. A res_xhigh_po part is never shorter than 1.5 um. The kit's voltage coefficient turns a
-shorter body's resistance negative at a few volts, and ngspice's operating-point search then stepped
-into that region, ran the body's expression out of range and, at 0.51 um, settled on false solutions.
+set for. The kit's voltage coefficient turns a res_xhigh_po body's resistance negative above a
+voltage that falls with its length, about 3.3 V for 0.51 um and 12.5 V for 1.5 um. ngspice's
+operating-point search can step a body into that region: a first trial with 0.51 um parts settled on
+false solutions, and with 1.5 um parts the first plain Newton step still ran a body's expression out
+of range in some mismatch samples, and one fit found an open copy with the replica's inner nodes near
+-62 V. So a res_xhigh_po part is never shorter than 1.5 um, every deck of the project and every
+bench starts its operating point with gmin stepping (`.option noopiter`), and the corner fits check
+the open copy's levels too.
 
 The sizing starts from k. An operating point of each part at two lengths, at tt's temperature and at
 each passive corner's temperature and res level, as the kit runs and with the coefficients restored
