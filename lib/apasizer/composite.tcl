@@ -332,10 +332,6 @@ proc ::apasizer::composite::area {section counts} {
 
 # netlist lines
 
-proc ::apasizer::composite::number {value} {
-    return [string trimright [string trimright [format %.4f $value] 0] .]
-}
-
 # One unit between top and bottom: its res_xhigh_po part (NAME_x, or NAME_x1 .. in parallel)
 # into NAME_m, then its res_high_po part NAME_h
 proc ::apasizer::composite::unit_lines {name top bottom body section kind} {
@@ -347,9 +343,11 @@ proc ::apasizer::composite::unit_lines {name top bottom body section kind} {
     set parallel [dict get $xhigh parallel]
     for {set k 1} {$k <= $parallel} {incr k} {
         set part [expr {$parallel == 1 ? "${name}_x" : "${name}_x$k"}]
-        lappend lines "$part $top $middle $body sky130_fd_pr__[dict get $xhigh model] L=[number [dict get $xhigh l]]"
+        set length [::apasizer::netlist::number [dict get $xhigh l]]
+        lappend lines "$part $top $middle $body sky130_fd_pr__[dict get $xhigh model] L=$length"
     }
-    lappend lines "${name}_h $middle $bottom $body sky130_fd_pr__[dict get $high model] L=[number [dict get $high l]]"
+    set length [::apasizer::netlist::number [dict get $high l]]
+    lappend lines "${name}_h $middle $bottom $body sky130_fd_pr__[dict get $high model] L=$length"
     return $lines
 }
 
