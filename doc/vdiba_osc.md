@@ -660,13 +660,17 @@ down to its settled value. The start-up ends once every cycle stays within 10% o
 
 ![Spectrum at tt](vdiba_osc_spectrum.svg)
 
-Every row is met on the schematic at every corner. The bench's figures agree with the sizing's own
-transient of the same netlist at tt, which runs with 2 ns steps like the short form and takes THD
-from ngspice's `fourier` of the last period: 3.39% from our coherent FFT of 32 periods in the short
-form against 3.39% from `fourier`, 9.2825 against 9.2825 MHz, and 1.798 against 1.798 us of
-start-up (`make size`, build/runs/size_tran_tt). An earlier comparison with 0.5 ns steps at commit
-be1cb65 agreed as closely (3.6307% against 3.6307%). The rows still stand in
-signoff/pending, because vdiba_osc has no layout and signoff holds a row to the extracted netlist.
+Every row is met on the schematic at every corner. With every MIM unit and resistor part as its
+drawn, extracted leaf cell (doc/leaf_cells.md), tt runs under the typical row's 9 MHz floor and
+ss_cold_rc_high, with res_xhigh_po's coefficients restored, under the corner row's 7 MHz, so both
+frequency rows fail on the laid-out block until the sizing carries the cells' own capacitance. The
+bench's figures agree with the sizing's own transient of the same netlist at tt, which runs with 2
+ns steps like the short form and takes THD from ngspice's `fourier` of the last period: 3.39% from
+our coherent FFT of 32 periods in the short form against 3.39% from `fourier`, 9.2825 against 9.2825
+MHz, and 1.798 against 1.798 us of start-up (`make size`, build/runs/size_tran_tt). An earlier
+comparison with 0.5 ns steps at commit be1cb65 agreed as closely (3.6307% against 3.6307%). The rows
+still stand in signoff/pending, because vdiba_osc has no layout and signoff holds a row to the
+extracted netlist.
 
 ### Mismatch
 
